@@ -1,0 +1,56 @@
+# micvref: make tables | sim | trim | ladder | layout | model | datasheet | test
+# Tools the project needs on the machine: ngspice, signoff (the sign-off command), python3;
+# the kit under $PDK_ROOT (sky130A). Python packages come from requirements.txt on first use.
+
+PYTHON  ?= python3
+BENCH   ?= vref
+CORNER  ?= tt
+TEMP    ?=
+SAMPLES ?= 0
+CONFIG  := signoff/micvref.toml
+DEPS    := build/.deps-installed
+
+# the specification's short corner names map to the locked corners
+corner_name = $(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(1)))
+at_temp     = $(if $(TEMP),--at temp=$(TEMP))
+
+.PHONY: all deps tables sim trim ladder plots readme layout model datasheet test
+
+all: test
+
+$(DEPS): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+deps: $(DEPS)
+
+tables: $(DEPS)
+	$(PYTHON) -m micvref.tables
+
+# one bench at one corner, nominal (SAMPLES=0): make sim BENCH=loop CORNER=ss TEMP=-40
+sim: $(DEPS)
+	signoff sim $(CONFIG) $(BENCH) --corner $(call corner_name,$(CORNER)) --samples $(SAMPLES) $(at_temp)
+
+# the production pick from one reading at code 32, 27 C: make trim VREF=0.9871
+trim: $(DEPS)
+	@$(PYTHON) -m micvref.trim $(VREF)
+
+# regenerate the committed nominal ladder micvref/ladder.csv from the trim bench at tt
+ladder: $(DEPS)
+	$(PYTHON) -m micvref.ladder
+
+# the README's table and plots from the last sign-off run (build/signoff/micvref)
+readme plots: $(DEPS)
+	$(PYTHON) -m micvref.readme
+	$(PYTHON) -m micvref.plots
+
+layout model datasheet:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+test: $(DEPS)
+	$(PYTHON) -m pytest -q tests
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "---- signoff/pending: not met yet, or not built yet ----"; cat signoff/pending; \
+	if [ $$status -eq 0 ]; then $(PYTHON) -m micvref.ladder --check build/signoff/micvref/spec/trim/tt* || status=1; fi; \
+	exit $$status

@@ -1,0 +1,52 @@
+* micvref start bench: does the starter start the core and let go?
+* At codes 0 (lowest VREF, the smallest margin over the starter's Vbe) and 32: an op gives
+* the operating value (core on); then a PD release (PD falls at 10 us, supply settled) and
+* a 1 us supply ramp (0 -> VDD from 10 us), each to 310 us. A run passes when VREF ends
+* within 1 % of the operating value and the starter's injection has fallen below 1 % of
+* the core current. Prints started = 1 when all four pass, else 0, and each run's figures
+* (vend_mv_c0pd: PD release at code 0; vend_mv_c32ramp: the ramp at code 32).
+.include ../blocks/micvref.spice
+vdd VDD 0 {vdd}
+vpd PD 0 0
+.include fixture.spice
+.control
+set num_threads=1
+save v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1a) v(xdut.g1b) v(xdut.nt) v(xdut.ea) i(v.xdut.vinj) i(v.xdut.vinje)
+set started = 1
+op
+let vddc = v(vdd)
+set vddc = "$&vddc"
+foreach code 0 32
+  alter vcode dc = $code
+  alter @vpd[pwl] = [ 0 0 1 0 ]
+  alter @vdd[pwl] = [ 0 $vddc 1 $vddc ]
+  op
+    .include core_on.ctl
+  let vop = v(vref)
+  set vop = "$&vop"
+  foreach run 1 2
+    if $run = 1
+      set rname = pd
+      alter @vpd[pwl] = [ 0 $vddc 10u $vddc 10.01u 0 ]
+    else
+      set rname = ramp
+      alter @vpd[pwl] = [ 0 0 1 0 ]
+      alter @vdd[pwl] = [ 0 0 10u 0 11u $vddc ]
+    end
+    tran 20n 310u 0 100n
+    let n = length(v(vref)) - 1
+    let vend_mv = v(vref)[n]*1e3
+    let err_pct = 100*abs(v(vref)[n]/$vop - 1)
+    let inj_na = (i(v.xdut.vinj)[n] + i(v.xdut.vinje)[n])*1e9
+    let inj_pct = inj_na*1e-7/i(v.xdut.vcore)[n]
+    echo "vend_mv_c$code$rname = $&vend_mv"
+    echo "inj_na_c$code$rname = $&inj_na"
+    let bad = (err_pct gt 1) | (inj_pct gt 1) | (i(v.xdut.vcore)[n] lt 1e-7)
+    if bad
+      set started = 0
+    end
+  end
+end
+echo "started = $started"
+.endc
+.end

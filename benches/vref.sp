@@ -1,0 +1,39 @@
+* micvref vref bench: operating point at the default code 32
+* Prints vref_mv and iref_ua (IREF into 0.7 V), and for design review DR2 and DR5 the
+* first-stage headroom of OP1's pair (pair_vds_mv, the smaller drain-source voltage) and
+* the bias lines NB, NBT and IBN (IBN biases OP1's second-stage sink). Run at every corner,
+* and under mismatch at tt.
+.include ../blocks/micvref.spice
+vdd VDD 0 {vdd}
+vpd PD 0 0
+.include fixture.spice
+.control
+set num_threads=1
+op
+.include core_on.ctl
+let vref_mv = v(vref)*1e3
+let iref_ua = i(viref)*1e6
+let ip_ua = i(v.xdut.vcore)*1e6
+let vds_a = v(xdut.d1a) - v(xdut.s1)
+let vds_b = v(xdut.d1b) - v(xdut.s1)
+let pair_vds_mv = 1e3*(vds_a + vds_b - abs(vds_a - vds_b))/2
+let nb_mv = v(xdut.nb)*1e3
+let nbt_mv = v(xdut.nbt)*1e3
+let ibn_mv = v(xdut.ibn)*1e3
+let gp_mv = v(xdut.gp)*1e3
+let gn_mv = v(xdut.gn)*1e3
+let vc_mv = v(xdut.vc)*1e3
+let ivdd_ua = -i(vdd)*1e6
+echo "vref_mv = $&vref_mv"
+echo "iref_ua = $&iref_ua"
+echo "ip_ua = $&ip_ua"
+echo "pair_vds_mv = $&pair_vds_mv"
+echo "nb_mv = $&nb_mv"
+echo "nbt_mv = $&nbt_mv"
+echo "ibn_mv = $&ibn_mv"
+echo "gp_mv = $&gp_mv"
+echo "gn_mv = $&gn_mv"
+echo "vc_mv = $&vc_mv"
+echo "ivdd_op_ua = $&ivdd_ua"
+.endc
+.end

@@ -1,0 +1,32 @@
+* micvref wakeup bench: three transients into the 10 pF load at code 32
+*   pd:    supply settled, PD falls at 10 us; run to 410 us
+*   ramp1u: VDD 0 -> corner VDD in 1 us from t = 10 us, PD low; run to 410 us
+*   ramp1m: VDD 0 -> corner VDD in 1 ms from t = 10 us, PD low; run to 1.41 ms
+* Each run ends at least 300 us after its event with the supply settled. Each writes time,
+* VREF, VDD and the core's signals to a file; the post script (micvref.settle) checks that
+* each run ends with the core on (as benches/core_on.ctl does after an op), takes
+* the last instant VREF is outside +-0.1 % of its final value, from PD falling or from VDD
+* crossing 1.62 V, and prints t_pd_us, t_ramp1u_us, t_ramp1m_us.
+.include ../blocks/micvref.spice
+vdd VDD 0 {vdd}
+vpd PD 0 pwl(0 {vdd} 10u {vdd} 10.01u 0)
+.include fixture.spice
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1a) v(xdut.g1b) v(xdut.nt) v(xdut.ea) i(v.xdut.vinj) i(v.xdut.vinje)
+tran 20n 410u 0 50n
+wrdata wake_pd v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1b)-v(xdut.g1a) v(xdut.nt)-v(xdut.ea) i(v.xdut.vinj)+i(v.xdut.vinje)
+let vddc = v(vdd)[0]
+set vddc = "$&vddc"
+alter @vpd[pwl] = [ 0 0 1 0 ]
+alter @vdd[pwl] = [ 0 0 10u 0 11u $vddc ]
+tran 20n 410u 0 50n
+wrdata wake_ramp1u v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1b)-v(xdut.g1a) v(xdut.nt)-v(xdut.ea) i(v.xdut.vinj)+i(v.xdut.vinje)
+alter @vdd[pwl] = [ 0 0 10u 0 1.01m $vddc ]
+tran 20n 1.41m 0 50n
+wrdata wake_ramp1m v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1b)-v(xdut.g1a) v(xdut.nt)-v(xdut.ea) i(v.xdut.vinj)+i(v.xdut.vinje)
+.endc
+.end

@@ -1,0 +1,56 @@
+* micvref: top of the macro, a trimmable 1.000 V current-mode bandgap with a 5 uA output.
+* Not a signoff cell: the benches include it. It wires the five leaf cells, carries the
+* two loop probes (Tian's method: a 0 V series source and a 0 A shunt source at each
+* op-amp output), two ammeters (core current, starter injection) and the estimated
+* wire loads (marked ESTIMATE; they leave once the core is drawn and extracted).
+*
+* Pins (architecture, Ports): VDD VSS PD TRIM0..TRIM5 VREF IREF
+.subckt micvref VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF IREF
+
+* PTAT core, tapped R1 with its tap tree (TAPO) and replica chain (EAR), R2, R3, OP1's pair.
+* The pair's gates are wired here: G1B <- tap tree (non-inverting as seen at GP),
+* G1A <- EA through the replica chain.
+xcore VDD VSS EA EB NT VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 G1B G1A G1A G1B D1A D1B S1 core
+
+* OP1: tail, first-stage load, second stage, Miller compensation; drives GP. Its output
+* sink is biased by IBN, an NTAT copy from the mirror; PDB holds its driver off in PD.
+xop1 VDD VSS NB NBT IBN PDB D1A D1B S1 GPO op1
+* loop probe, PTAT loop: V(GP) = V(GPO) + vlp1; ilp1 injects into GP.
+vlp1 GP GPO dc 0 ac 0
+ilp1 VSS GP dc 0 ac 0
+
+* OP2: senses NT (non-inverting at GN) against EA; Miller capacitor GN to NT inside.
+xop2 VDD VSS NB EA NT GNO op2
+* loop probe, NTAT loop: V(GN) = V(GNO) + vlp2; ilp2 injects into GN.
+vlp2 GN GNO dc 0 ac 0
+ilp2 VSS GN dc 0 ac 0
+
+* Cascoded PMOS mirror: MP1..MP7, MPB; PD pull-ups on GP, GN, VC; VREF pull-down.
+xmir VDD VSS PD PDB GP GN VC EAM EB NT VREF IREF IB IBN mirror
+* ammeter: the PTAT core current, MP1 into Q1 (i(vcore) is the current into EA)
+vcore EAM EA 0
+
+* Starter, trickle, NB, NBT and VC generation, PD inverter.
+xst VDD VSS PD PDB VREF NB NBT VC IB INJ INJE starter
+* ammeters: starter injection, the current it sinks from GP (i(vinj) > 0 while it pulls)
+* and the current it sources into EA (i(vinje) > 0 while it pushes)
+vinj GP INJ 0
+vinje INJE EA 0
+
+* ESTIMATE: wire loads of the nets between cells, until the layout is extracted.
+cw_gp   GP  VSS 40f
+cw_gn   GN  VSS 40f
+cw_vc   VC  VSS 30f
+cw_nb   NB  VSS 30f
+cw_nbt  NBT VSS 20f
+cw_ea   EA  VSS 30f
+cw_eb   EB  VSS 30f
+cw_nt   NT  VSS 30f
+cw_vref VREF VSS 30f
+cw_g1a  G1A VSS 20f
+cw_g1b  G1B VSS 20f
+cw_d1a  D1A VSS 20f
+cw_d1b  D1B VSS 20f
+cw_s1   S1  VSS 10f
+cw_ibn  IBN VSS 20f
+.ends micvref

@@ -1,0 +1,105 @@
+"""Writes the README's table of results from a sign-off run.
+
+    python3 -m micvref.readme [RUN_DIR]     # default build/signoff/micvref
+
+It reads the run's spec/values.csv (every figure at every corner) and report.json (the
+status of each row), and replaces the part of README.md between the two markers with a
+table: each row with its limit, the tt value, the worst corner's value and the status,
+under a line that names the run (command, date, commit).
+"""
+
+from __future__ import annotations
+
+import csv
+import json
+import re
+import subprocess
+import sys
+import tomllib
+from datetime import date
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BEGIN, END = "<!-- results: begin (python3 -m micvref.readme) -->", "<!-- results: end -->"
+
+
+def rows_of_config() -> list[dict]:
+    rows = []
+    for name in ["signoff/micvref.limits.toml", "signoff/micvref.toml"]:
+        rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
+    return rows
+
+
+def limit_text(row: dict) -> str:
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']}{unit}")
+    if "max" in row:
+        parts.append(f"<= {row['max']}{unit}")
+    text = ", ".join(parts)
+    if row.get("statistic"):
+        text = f"{row['statistic']} {text}"
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def worst(row: dict, values: list[tuple[str, float]]) -> tuple[str, float] | None:
+    if not values:
+        return None
+    if "max" in row and "min" not in row:
+        return max(values, key=lambda v: v[1])
+    if "min" in row and "max" not in row:
+        return min(values, key=lambda v: v[1])
+    mid = (row["min"] + row["max"]) / 2
+    return max(values, key=lambda v: abs(v[1] - mid))
+
+
+def table(run: Path) -> str:
+    report = json.loads((run / "report.json").read_text())
+    status = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
+    figures: dict[str, list[tuple[str, float]]] = {}
+    with open(run / "spec" / "values.csv") as f:
+        for rec in csv.DictReader(f):
+            try:
+                figures.setdefault(rec["row"], []).append((rec["where"], float(rec["value"])))
+            except ValueError:
+                continue
+    pending = (ROOT / "signoff" / "pending").read_text() if (ROOT / "signoff" / "pending").exists() else ""
+    lines = ["| Row | Figure | Limit | tt | Worst (where) | Status |", "|---|---|---|---|---|---|"]
+    for row in rows_of_config():
+        name = row["name"]
+        vals = figures.get(name, [])
+        tt = [v for w, v in vals if w.startswith("tt")]
+        tt_text = f"{tt[0]:.4g}" if len(tt) == 1 else (f"{len(tt)} values" if tt else "-")
+        w = worst(row, vals)
+        w_text = f"{w[1]:.4g} ({w[0]})" if w else "-"
+        st = status.get(name, "not run")
+        if st != "pass" and re.search(rf"^micvref:spec:{re.escape(name)}\s", pending, re.M):
+            st += ", pending"
+        lines.append(f"| {name} | {row['figure']} | {limit_text(row)} | {tt_text} | {w_text} | {st} |")
+    return "\n".join(lines)
+
+
+def main(argv: list[str]) -> int:
+    run = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "micvref"
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip() or "uncommitted"
+    report = json.loads((run / "report.json").read_text())
+    head = (f"From `signoff run signoff/micvref.toml` ({report['verdict']}), run on "
+            f"{date.today().isoformat()} at commit {commit}; the values are the run's spec/values.csv. "
+            "tt is the typical corner at the row's temperature; the worst value is over every "
+            "corner and temperature the row names (for the sigma row: the statistic).")
+    readme = ROOT / "README.md"
+    text = readme.read_text()
+    if BEGIN not in text or END not in text:
+        print("readme: the markers are missing from README.md", file=sys.stderr)
+        return 1
+    before, rest = text.split(BEGIN, 1)
+    after = rest.split(END, 1)[1]
+    readme.write_text(f"{before}{BEGIN}\n{head}\n\n{table(run)}\n{END}{after}")
+    print("readme: table written")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

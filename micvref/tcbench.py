@@ -1,0 +1,176 @@
+"""The tc bench (a command bench of the sign-off configuration).
+
+One trim at 27 C, as the specification defines it: VREF is read once at the default code
+32 at 27 C; the production procedure (micvref.trim, with the committed ladder) picks the
+code; that code is then held over -40 to 125 C in 1 C steps. Prints
+
+    vref_box_ppm    (max - min of VREF) / (VREF(27 C) x 165 C), in ppm/C
+    iref_drift_ppm  the same for IREF into its 0.7 V termination
+
+and the reading, the code and the temperature of VREF's maximum. It simulates through
+$SIGNOFF_HEADER (models, corner) and $SIGNOFF_NETLIST (the core, as signoff gives it: the
+schematic, or its extraction once drawn); the other cells and the top are the project's
+schematics. Every temperature point must have the core on, or the bench fails.
+
+Each temperature is its own operating point (option temp, op), not one dc sweep of the
+temperature: at ss_cold a dc sweep from -40 C jumped between solutions (VREF 0.45 to 1.56 V
+at single points, and a 1.5 mV shift after such a jump). Each op starts from nodesets
+taken from the checked 27 C reading.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from micvref import trim
+from micvref.figures import report
+
+ROOT = Path(__file__).resolve().parent.parent
+OTHER_CELLS = ["op1", "op2", "mirror", "starter"]
+T_LO, T_HI, T_TRIM, T_STEP = -40, 125, 27, 5
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                   r"no such vector|not available", re.I | re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name: str) -> str:
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def deck(code: int, temps: list[float], nodesets: list[str] = (), settle: bool = False) -> str:
+    """A deck: the corner's header, the cells, the top and the fixture; an op at each
+    temperature, each echoed as one line 'tcp T VREF IREF I_P |OP1 in| |OP2 in| injection'.
+    The reading run also writes every node voltage (op.dat) for the sweep's nodesets.
+    With settle, each point is the end of a 400 us transient instead of an op."""
+    includes = [env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")]
+    includes += [str(ROOT / "blocks" / f"{cell}.spice") for cell in OTHER_CELLS]
+    includes += [str(ROOT / "blocks" / "micvref.spice")]
+    lines = [f"* micvref tc bench: code {code}, operating points at {temps[0]:g}..{temps[-1]:g} C"]
+    lines += [f'.include "{path}"' for path in includes]
+    lines += ["vdd VDD 0 {vdd}", "vpd PD 0 0", f'.include "{ROOT / "benches" / "fixture.spice"}"']
+    lines += [f".nodeset {n}" for n in nodesets]
+    lines += [".control", "set num_threads=1", f"alter vcode dc = {code}",
+              "foreach t " + " ".join(f"{t:g}" for t in temps),
+              "  option temp=$t"]
+    if settle:
+        lines += ["  tran 100n 400u 0 200n", "  let n = length(v(vref)) - 1",
+                  "  let e0 = v(vref)[n]", "  let e1 = i(viref)[n]", "  let e2 = i(v.xdut.vcore)[n]",
+                  "  let e3 = abs(v(xdut.g1b)[n] - v(xdut.g1a)[n])",
+                  "  let e4 = abs(v(xdut.nt)[n] - v(xdut.ea)[n])",
+                  "  let e5 = i(v.xdut.vinj)[n] + i(v.xdut.vinje)[n]",
+                  '  echo "tcp $t $&e0 $&e1 $&e2 $&e3 $&e4 $&e5"', "end"]
+    else:
+        lines += ["  op", "  let op1_in = abs(v(xdut.g1b) - v(xdut.g1a))",
+                  "  let op2_in = abs(v(xdut.nt) - v(xdut.ea))",
+                  "  let inj = i(v.xdut.vinj) + i(v.xdut.vinje)",
+                  '  echo "tcp $t $&v(vref) $&i(viref) $&i(v.xdut.vcore) $&op1_in $&op2_in $&inj"',
+                  "end", "set wr_vecnames", "option numdgt=12", "wrdata op.dat all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder: Path, name: str, text: str, points: int) -> np.ndarray:
+    (folder / f"{name}.sp").write_text(text)
+    res = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                         text=True, timeout=3600)
+    log = res.stdout + res.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = ERROR.search(log)
+    if res.returncode != 0 or bad:
+        why = bad.group(0).strip() if bad else f"exit code {res.returncode}"
+        raise BenchError(f"ngspice failed in {name}: {why}; see {folder / (name + '.log')}")
+    rows = [line.split()[1:] for line in log.splitlines() if line.startswith("tcp ")]
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise BenchError(f"{name}: an unreadable result line in {name}.log") from None
+    if table.shape != (points, 7):
+        raise BenchError(f"{name}: expected {points} points of 7 values, found {table.shape}")
+    return table
+
+
+def nodesets_from(path: Path) -> list[str]:
+    """v(node)=value for every node of the checked 27 C operating point: they guide each
+    temperature's op to the on-state (an op from nothing found a second solution at ss_cold
+    -35 C: VREF 1.56 V, I_P 14 uA, GP at VSS); every point is still checked."""
+    if not path.is_file():
+        raise BenchError(f"{path.name} is missing: the reading run wrote no operating point")
+    names, values = [line.split() for line in path.read_text().splitlines()[:2]]
+    return [f"v({n})={v}" for n, v in zip(names, values)
+            if "#" not in n and "(" not in n and not n.startswith(("m.", "@"))]
+
+
+def off_points(table: np.ndarray) -> np.ndarray:
+    """Points without the core on, both loops closed and the starter released."""
+    _, vref, _, ip, op1_in, op2_in, inj = table.T
+    return (ip < 1e-6) | (vref < 0.85) | (op1_in > 2e-3) | (op2_in > 5e-3) | (inj > 0.05 * ip)
+
+
+def check_on(table: np.ndarray, what: str) -> None:
+    bad = off_points(table)
+    _, vref, _, ip, op1_in, op2_in, inj = table.T
+    if np.any(bad):
+        k = int(np.argmax(bad))
+        raise BenchError(f"{what}: core not on at point {k} (T {table[k, 0]:g} C): I_P {ip[k]:.3g} A, "
+                         f"VREF {vref[k]:.4g} V, OP1 input {op1_in[k]:.3g} V, OP2 input "
+                         f"{op2_in[k]:.3g} V, injection {inj[k]:.3g} A")
+
+
+def box_ppm(temp: np.ndarray, value: np.ndarray, t_ref: float = T_TRIM) -> float:
+    at_ref = np.interp(t_ref, temp, value)
+    return float((value.max() - value.min()) / (at_ref * (temp.max() - temp.min())) * 1e6)
+
+
+def run() -> dict:
+    folder = Path(env("SIGNOFF_DIR"))
+    ladder = trim.read_ladder()
+    read = simulate(folder, "tc_read", deck(trim.DEFAULT_CODE, [T_TRIM]), 1)
+    check_on(read, "reading at code 32")
+    reading = float(read[0, 1])
+    code = trim.pick_code(reading, ladder)
+    nodesets = nodesets_from(folder / "op.dat")
+    temps = sorted(set(np.arange(T_LO, T_HI + 1, T_STEP).tolist()) | {T_TRIM})
+    sweep = simulate(folder, "tc_sweep", deck(code, temps, nodesets), len(temps))
+    # An op can land on a second DC solution that a transient leaves within 100 us (at
+    # ss_cold -35 C: VREF 1.56 V, GP at VSS); such points are settled by a transient.
+    redo = [t for t, bad in zip(temps, off_points(sweep)) if bad]
+    if redo:
+        settled = simulate(folder, "tc_settle", deck(code, redo, settle=True), len(redo))
+        for row in settled:
+            sweep[temps.index(row[0])] = row
+    check_on(sweep, f"sweep at code {code}")
+    np.savetxt(folder / "tc_result.dat", sweep,
+               header=f"code {code}: T_C VREF_V IREF_A I_P_A OP1_in_V OP2_in_V injection_A")
+    temp, vref, iref = sweep[:, 0], sweep[:, 1], sweep[:, 2]
+    return {
+        "vref_box_ppm": box_ppm(temp, vref),
+        "iref_drift_ppm": box_ppm(temp, iref),
+        "reading_mv": reading * 1e3,
+        "trim_code": code,
+        "vref_trimmed_27_mv": float(np.interp(T_TRIM, temp, vref)) * 1e3,
+        "vref_max_temp_c": float(temp[np.argmax(vref)]),
+        "vref_min_mv": float(vref.min()) * 1e3,
+        "vref_max_mv": float(vref.max()) * 1e3,
+        "points_settled_by_tran": len(redo),
+    }
+
+
+def main() -> int:
+    return report(run, (BenchError, trim.TrimError, subprocess.TimeoutExpired, OSError, ValueError),
+                  "tc bench")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,125 @@
+# micvref design notes
+
+Each design failure met so far: what failed, its cause, its fix. Figures name the bench and
+corner that showed them (`signoff sim signoff/micvref.toml BENCH --corner C --samples 0`,
+block benches `blk_*`, or the whole circuit's benches).
+
+## Issue 2: first cut of the whole circuit
+
+### Whole circuit (wiring and integration)
+
+1. **False operating point at 125 C.** `vref` at tt 125 C and at ff_hot found the core off
+   (I_P 0.5 nA, VREF 33 mV) while the starter sank 17 uA from GP. Cause: with both OP1
+   inputs near 0 V the pair carries no signal; OP1's first stage left X near VSS, so its
+   pfet driver held GP at VDD, far stronger than the starter's pull on GP. Fix: the starter
+   also sources about 1.3 uA into EA (Q1's emitter, pin INJE) while VREF is below its Vbe;
+   that lifts G1A above the tap and OP1 itself drives GP down. `vref` then finds the core on
+   at every corner.
+2. **Wake-up from PD release 59 us at tt** (`wakeup`, limit 50). Cause: in power-down OP1 is
+   unbiased and X sat near VSS; after release X had to slew up about 0.9 V with 0.6 uA into
+   OP1's 10 pF Miller capacitor (0.03-0.06 V/us) before the driver let go of GP; the core
+   stayed off for 35 us. Fix: a PDB pull-up holds X at VDD in power-down (driver off).
+   `wakeup` at tt: 23.9 us.
+3. **Wake-up on the 1 ms ramp 105 us at tt.** VREF stayed 2.3-4.8 mV high while VDD rose at
+   1800 V/s and came into the band 5 us after the ramp ended. Cause: OP1's output sink was
+   biased from the trickle, whose current moves with VDD (about 2.5/V); so X = VDD - Vsg(xm6)
+   moved against GP and the ramp put current through OP1's Miller capacitor: 0.2 mV at OP1's
+   input, 1.7 mV at VREF (an ac run showed OP1's input error rising with frequency, 1e-3 V/V
+   at 1 kHz). Fix: the sink is mirrored from IBN, an NTAT copy in the mirror (MPN), which
+   neither follows GP (design review DR5) nor moves with VDD. `wakeup` at tt: 0 us (VREF is
+   in its band when VDD crosses 1.62 V).
+4. **Spurious injection current after a supply ramp.** `start` at tt read -18 nA in the
+   injection ammeters 300 us after the 1 us ramp (0.9 % of the core current, against a 1 %
+   bound), with the circuit's nodes the same as after PD release (pA there). Cause:
+   trapezoidal integration left charge ringing in the large gate capacitances. Fix: gear
+   integration for every simulation (`[spice]` options); the ammeters then read 5 pA.
+
+5. **IREF 5.35 uA at tt** (`vref`, own row 4.5-5.5 uA) and 104 ppm/C drift (`tc`). Cause:
+   the core's R2 gives I_N = 2.68 uA, not the plan's 2.4 uA, and MP7 was sized for 2.4.
+   Fix: MP7 of 9 units instead of 10 (chosen from the tc bench's I_P(T) and I_N(T) at every
+   corner): 5.08 uA, about 80 ppm/C.
+6. **Second DC solutions.** The tc bench's dc sweep of temperature at ss_cold jumped between
+   solutions (VREF 0.45 V, 1.56 V at single points, then a 1.5 mV shift), and a plain op
+   found VREF 1.56 V with GP at VSS at ss_cold -35 C and VREF 0.64 V at tt 105 C. A
+   transient started from the 1.56 V state (all node voltages as initial conditions) stays
+   there for about 20 us and reaches the normal state by 100 us: the state is not stable,
+   but the cause of a second equilibrium is not yet understood. The tc bench now takes one
+   op a temperature (nodesets from the checked 27 C point) and settles a point that is not
+   on by a 400 us transient, and says how many (`points_settled_by_tran`). Open (pending).
+
+### Benches
+
+7. **The trim sweep needs gmin stepping at every code** (`trim`, 2.4 min a corner). Each
+   code step switches the tap tree at once, and Newton from the previous code does not
+   converge. Tried: a higher iteration limit (slower), a shunt resistance on every node
+   (faster, but it changes the circuit: rejected), smooth sub-steps between codes, and
+   KLU (slower). Kept as it is; it runs once per corner.
+8. **ngspice control language**: an `if` with a parenthesised expression inside two nested
+   loops lost its spaces (`err_pctgt1`); the flag is now computed with `let` first. After an
+   `op` a vector is a scalar and cannot be indexed, so the core-on check works on whole
+   vectors and the transient benches check their last point in the post script or by `meas`.
+9. **The gm/ID tables ran without the kit's ngspice start-up** (`set ngbehavior=hsa`,
+   BSIM compatibility for nf and W), which signoff's runs use. Fix: `make tables` writes the
+   kit's lines into each run folder. The single-finger figures did not move; a dc sweep runs
+   several times slower with them.
+
+### core (first cut by a helper designer)
+
+10. **Pair at L = 24 um**: "could not find a valid modelname": the lvt bins stop at 20.2 um.
+   Fix: each W 12 / L 24 instance is two W 12 / L 12 devices in series with one gate.
+11. **Zero TC at -12 C** (box 38 ppm/C, `blk_core`): the PTAT share came from a hand
+   estimate of 0.424 V. Fix: measured in the bench, 0.435 V (R2 81.5 units, R1(32) 8.27 units).
+12. **Tree junction leakage at 125 C**: 252 junctions leak about 17 nA out of R1's taps,
+   +5.7 mV at 125 C, box about 40 ppm/C. Fix: a leakage replica on VREF (20 off
+   nfet_01v8_lvt, W 60). To be retuned in the whole circuit and after extraction.
+13. **Bench ideal loops** solved into the all-off state or a negative current; fixed current
+    sources solved by Newton passes in the control block instead.
+14. **Kit `mult` does not scale junction leakage**: separate instances (as matching needs).
+15. **A vector named like a node** (`tcor`) made `v(tcor)` read the vector: renamed.
+
+### op1 and op2 (first cut by a helper designer)
+
+16. **OP1's fold current 0.04 uA instead of 0.15 and a starved latch**: ratios of devices in
+    different model bins (W 1 against W 4). Fix: equal unit instances, ratios by count.
+17. **OP1's tail out of saturation at ff_hot** (-9 mV): a 1:1 copy of NB has NB's current
+    density. Fix: a low-density tail diode (0.125 uA/square): +68 mV.
+18. **Miller capacitor to a VSS-referenced node**: 1.4 mV at OP1's input on the 1980 V/s
+    ramp (GP follows VDD, the nfet driver's gate does not). A cancelling capacitor into a
+    zero-biased mirror failed twice. Fix: a pfet second stage, so X = VDD - Vsg.
+19. **Cascode-node compensation in OP1**: complex poles, 5-20 deg. Fix: plain Miller to X
+    with a nulling resistor.
+20. **OP1's margin 29-45 deg at 20 pF with NBT at -50 %**: first stage from NB, output stage
+    from NBT moved independently. Fix: the first stage from NBT, Cc 10.1 pF, Rz 155 kOhm.
+21. **PTAT loop stalled at 0.4 uA for 100 us after a 1 us power-up**: VBP (12 pF fed by
+    0.25 uA) was pushed above VDD. Fix: two-high source stacks and a 0.5 uA reference.
+22. **ac runs landed in another operating point than the op** (block bench): nodesets and a
+    check of the loop gain at low frequency.
+23. **OP2 without compensation**: 5-36 deg; a GN-to-NT Miller capacitor large enough would
+    need 5 pF or more (2.2 mV on the 1 ms ramp, issue 4 case 2). Fix: 10.1 pF from NT to
+    the output cascode's source NMA (both VSS-referenced): ramp error 0.03 mV (`blk_op2`).
+24. **OP2's wake-up 36 us at ss_cold** (block bench): GN slews down from VDD at
+    0.05-0.08 V/us. Partial fix: a slew helper (32 us in the block bench); still open.
+
+### mirror and starter (first cut by a helper designer)
+
+25. **Bang-bang starter drove a relaxation oscillation**: VREF lags the core current by
+    R3 x 10 pF, so release came late with the core at 3-7x its current. Fix: proportional
+    injection (current comparator into a diode and a x44 mirror).
+26. **Detector as a five-transistor op-amp** only fell to its tail voltage, leaving the
+    injection device on at ff_hot. Fix: a current comparator whose output goes to VSS.
+27. **Injection mirror with unequal lengths** gave 1/30 of the current near threshold. Fix:
+    L 1 for both.
+28. **A single W 4 device for a x4 copy** gave x1.8 at ff_hot (another width bin). Fix: four
+    W 1 units.
+29. **Injection strength**: W 16 took 58 us at ss 125 C, W 32 relaxed at ff -40 C. Fix: W 22.
+30. **VC from an lvt stack** gave a PTAT drain voltage, 0.15 V at ss_cold where 0.245 V is
+    needed. Fix: a regular-threshold diode.
+31. **VC's sink from an NB copy** (25 nA in the all-off state) took 20 us to bring VC down.
+    Fix: the sink from NBT.
+32. **VC diode W 10**: the IREF cascode at VDD - 0.5 V was -34 mV at ff_hot. Fix: W 30 and
+    wider GN cascodes (8 mV left there: still open, see pending).
+33. **MPB from an L 5 quarter unit** carried 1.75x: threshold depends on L. Fix: L 10 unit.
+34. **IREF leaked 1.09 nA in power-down at ff_hot** (drain junctions through the cascodes).
+    Fix: pull-downs on MP6's and MP7's drains: 0.08 nA.
+35. **Kit limits**: pfet_01v8 W 0.42 at L 20 gives NaN in the ss models; no model above
+    L 20.2 um.
