@@ -14,8 +14,10 @@ schematics. Every temperature point must have the core on, or the bench fails.
 
 Each temperature is its own operating point (option temp, op), not one dc sweep of the
 temperature: at ss_cold a dc sweep from -40 C jumped between solutions (VREF 0.45 to 1.56 V
-at single points, and a 1.5 mV shift after such a jump). Each op starts from nodesets
-taken from the checked 27 C reading.
+at single points, and a 1.5 mV shift after such a jump). Every op is found by a transient
+from power-up (ngspice's optran, set for all runs in the configuration's [spice] init), with
+nodesets from the checked 27 C reading; a point that still is not on is settled by a 400 us
+transient, and the bench prints how many (points_settled_by_tran).
 """
 
 from __future__ import annotations

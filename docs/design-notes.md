@@ -43,9 +43,15 @@ block benches `blk_*`, or the whole circuit's benches).
    found VREF 1.56 V with GP at VSS at ss_cold -35 C and VREF 0.64 V at tt 105 C. A
    transient started from the 1.56 V state (all node voltages as initial conditions) stays
    there for about 20 us and reaches the normal state by 100 us: the state is not stable,
-   but the cause of a second equilibrium is not yet understood. The tc bench now takes one
-   op a temperature (nodesets from the checked 27 C point) and settles a point that is not
-   on by a 400 us transient, and says how many (`points_settled_by_tran`). Open (pending).
+   but the cause of a second equilibrium is not yet understood. The first whole CI run then
+   failed: `loop` at ss_cold -40 C found the 1.56 V state at one code, where a rerun of the
+   same deck did not (the op starts from the last analysis' solution). Fix for the benches:
+   every operating point is found by a transient from power-up (ngspice's `optran 0 0 0
+   50n 300u 10u`, in the `[spice]` init of the configuration; the same VREF to 10 uV at tt
+   as a plain op, at about 8 s an op); the trim sweep keeps Newton and gmin stepping between
+   codes. The tc bench takes one op a temperature and would settle a point that is still not
+   on by a 400 us transient, saying how many (`points_settled_by_tran`, 0 at every corner
+   now). The circuit's second equilibrium stays open (pending).
 
 ### Benches
 
