@@ -90,6 +90,9 @@ vib2 IB2 0 0
 iacv 0 VREF dc 0 ac 0
 
 .control
+* a plain op (direct, gmin and source stepping first): these stand-in benches were set up
+* for it; the whole-circuit benches take their operating point by transient
+optran 1 1 1 50n 300u 10u
 set num_threads=1
 save all
 op

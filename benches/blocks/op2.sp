@@ -73,6 +73,9 @@ cgns gns vdds {cgn}
 .nodeset v(gn)={vdd-1.15} v(nt)=0.7 v(xop2.vbp)={vdd-1.28} v(xop2.s2)=0.25
 
 .control
+* a plain op (direct, gmin and source stepping first): these stand-in benches were set up
+* for it; the whole-circuit benches take their operating point by transient
+optran 1 1 1 50n 300u 10u
 set num_threads=1
 op
 set ok = 1
