@@ -1,7 +1,7 @@
 * micvref: top of the macro, a trimmable 1.000 V current-mode bandgap with a 5 uA output.
 * Not a signoff cell: the benches include it. It wires the five leaf cells, carries the
 * two loop probes (Tian's method: a 0 V series source and a 0 A shunt source at each
-* op-amp output), two ammeters (core current, starter injection) and the estimated
+* op-amp output), three ammeters (core current, the starter's two injections) and the estimated
 * wire loads (marked ESTIMATE; they leave once the core is drawn and extracted).
 *
 * Pins (architecture, Ports): VDD VSS PD TRIM0..TRIM5 VREF IREF
@@ -19,13 +19,14 @@ xop1 VDD VSS NB NBT IBN PDB D1A D1B S1 GPO op1
 vlp1 GP GPO dc 0 ac 0
 ilp1 VSS GP dc 0 ac 0
 
-* OP2: senses NT (non-inverting at GN) against EA; Miller capacitor GN to NT inside.
+* OP2: senses NT (non-inverting at GN) against EA; its compensation capacitor runs from NT
+* to an internal cascode node (both VSS-referenced), inside op2.
 xop2 VDD VSS NB EA NT GNO op2
 * loop probe, NTAT loop: V(GN) = V(GNO) + vlp2; ilp2 injects into GN.
 vlp2 GN GNO dc 0 ac 0
 ilp2 VSS GN dc 0 ac 0
 
-* Cascoded PMOS mirror: MP1..MP7, MPB; PD pull-ups on GP, GN, VC; VREF pull-down.
+* Cascoded PMOS mirror: MP1..MP7, MPB, MPN (IBN); PD pull-ups on GP, GN, VC; VREF pull-down.
 xmir VDD VSS PD PDB GP GN VC EAM EB NT VREF IREF IB IBN mirror
 * ammeter: the PTAT core current, MP1 into Q1 (i(vcore) is the current into EA)
 vcore EAM EA 0

@@ -69,11 +69,16 @@ def table(run: Path) -> str:
     for row in rows_of_config():
         name = row["name"]
         vals = figures.get(name, [])
-        tt = [v for w, v in vals if w.startswith("tt")]
-        tt_text = f"{tt[0]:.4g}" if len(tt) == 1 else (f"{len(tt)} values" if tt else "-")
+        tt = [(w, v) for w, v in vals if w.startswith("tt")]
+        wt = worst(row, tt)
+        tt_text = "-" if not wt else (f"{wt[1]:.4g}" if len(tt) == 1 else f"{wt[1]:.4g} ({wt[0]})")
         w = worst(row, vals)
         w_text = f"{w[1]:.4g} ({w[0]})" if w else "-"
         st = status.get(name, "not run")
+        if row.get("stretch"):      # stretch rows gate nothing and are not among the items
+            meets = w is not None and ("min" not in row or w[1] >= row["min"]) and \
+                ("max" not in row or w[1] <= row["max"])
+            st = "met (stretch)" if meets else ("missed (stretch)" if w else "not measured (stretch)")
         if st != "pass" and re.search(rf"^micvref:spec:{re.escape(name)}\s", pending, re.M):
             st += ", pending"
         lines.append(f"| {name} | {row['figure']} | {limit_text(row)} | {tt_text} | {w_text} | {st} |")
@@ -82,13 +87,15 @@ def table(run: Path) -> str:
 
 def main(argv: list[str]) -> int:
     run = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "micvref"
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip() or "uncommitted"
+    # the commit of the checkout the run was made in (a CI clone, or this one)
+    commit = subprocess.run(["git", "-C", str(run), "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True).stdout.strip() or "unknown"
     report = json.loads((run / "report.json").read_text())
     head = (f"From `signoff run signoff/micvref.toml` ({report['verdict']}), run on "
             f"{date.today().isoformat()} at commit {commit}; the values are the run's spec/values.csv. "
-            "tt is the typical corner at the row's temperature; the worst value is over every "
-            "corner and temperature the row names (for the sigma row: the statistic).")
+            "tt is the typical corner (its worst temperature where the row names several); the "
+            "worst value is over every corner and temperature the row names (for the sigma row: "
+            "the statistic over 100 mismatch samples).")
     readme = ROOT / "README.md"
     text = readme.read_text()
     if BEGIN not in text or END not in text:

@@ -19,13 +19,39 @@ circuits are hand-written transistor SPICE on the kit's models, sized from gm/ID
       Q1    Q2..Q9   |                 |
  VSS --+------+------+-----------------+--------------------
  OP1 senses V(TAP)-V(EA) -> GP      OP2 senses V(NT)-V(EA) -> GN
- starter: trickle bias, NB (op-amp tails), NBT, VC; pulls GP low until VREF > Vbe
+ starter: trickle, NB, NBT, VC; pulls GP low and lifts EA until VREF > its Vbe
 ```
 
 ## Results
 
 <!-- results: begin (python3 -m micvref.readme) -->
-(no run yet)
+From `signoff run signoff/micvref.toml` (OPEN), run on 2026-12-25 at commit b43a27f; the values are the run's spec/values.csv. tt is the typical corner (its worst temperature where the row names several); the worst value is over every corner and temperature the row names (for the sigma row: the statistic over 100 mismatch samples).
+
+| Row | Figure | Limit | tt | Worst (where) | Status |
+|---|---|---|---|---|---|
+| tc_trimmed | tc.vref_box_ppm | <= 60 ppm/C | 21.89 | 27.56 (ss_cold) | pass |
+| vref_sigma_untrimmed | vref.vref_mv | sigma <= 10 mV | 4.715 | 4.715 (tt temp=27, sigma of 100 samples) | pass |
+| residual_after_trim | model.residual_3sigma_pct | <= 1.5 % | - | - | fail, pending |
+| trim_step | trim.step_max_mv | <= 2 mV | 1.819 | 1.82 (ff_hot temp=27) | pass |
+| trim_monotonic | trim.step_min_mv | >= 0 mV | 1.687 | 1.684 (ss_cold temp=27) | pass |
+| trim_range_low | trim.vref_lo_mv | <= 955 mV | 943.9 | 944.5 (ss_cold temp=27) | pass |
+| trim_range_high | trim.vref_hi_mv | >= 1045 mV | 1054 | 1054 (ff_hot temp=27) | pass |
+| wakeup_pd_release | wakeup.t_pd_us | <= 50 us | 27.98 | 40.73 (ss_cold) | pass |
+| wakeup_ramp_1us | wakeup.t_ramp1u_us | <= 50 us | 27.94 | 40.8 (ss_cold) | pass |
+| wakeup_ramp_1ms | wakeup.t_ramp1m_us | <= 50 us | 0 | 0 (tt) | pass |
+| idd_active | idd.iq_ua | <= 50 uA | 26.78 | 26.78 (tt) | pass |
+| ipd | pd.ipd_na | <= 500 nA | - | 11.1 (ff_hot) | pass |
+| pm_ptat_loop | loop.pm_op1_deg | >= 45 deg | 63.85 (tt temp=125) | 58.67 (ff_hot temp=125) | pass |
+| pm_ntat_loop | loop.pm_op2_deg | >= 45 deg | 58.09 (tt temp=125) | 55.78 (ff_hot temp=125) | pass |
+| starter | start.started | >= 1 | 1 (tt temp=-40) | 1 (tt temp=-40) | pass |
+| model_agreement | model.agree_mv | <= 3 mV | - | - | fail, pending |
+| psrr_dc | psrr.dc_db | >= 50 dB (stretch) | 111.5 | 64.71 (ff_hot) | met (stretch) |
+| iref_drift | tc.iref_drift_ppm | <= 300 ppm/C (stretch) | 80.48 | 82.06 (ff_hot) | met (stretch) |
+| vref_typical | vref.vref_mv | >= 990 mV, <= 1010 mV | 999.9 | 999.9 (tt) | pass |
+| iref_typical | vref.iref_ua | >= 4.5 uA, <= 5.5 uA | 5.079 | 5.079 (tt) | pass |
+| op1_pair_headroom | vref.pair_vds_mv | >= 150 mV | 1259 | 1102 (ss_cold) | pass |
+| tap_tree_resistance | blk_core.tree_kohm | <= 30 kOhm | - | 16.23 (ss_cold) | pass |
+| ramp_supply_error | wakeup.ramp1m_err_mv | <= 0.5 mV | 0.2917 | 0.41 (ff_hot) | pass |
 <!-- results: end -->
 
 Rows named in `signoff/pending` are not met yet or not built yet; the list gives each

@@ -51,7 +51,10 @@ block benches `blk_*`, or the whole circuit's benches).
    as a plain op, at about 8 s an op); the trim sweep keeps Newton and gmin stepping between
    codes. The tc bench takes one op a temperature and would settle a point that is still not
    on by a 400 us transient, saying how many (`points_settled_by_tran`, 0 at every corner
-   now). The circuit's second equilibrium stays open (pending).
+   now). The circuit's second equilibrium stays open (pending). With the power-down state
+   also found by transient, wake-up from PD release at ss_cold moved from 32 to 40.7 us
+   (limit 50, target 30): the power-down state of leakage-held nodes differs between the two
+   methods; the transient one is the one a part reaches. Open against the target.
 
 ### Benches
 
