@@ -71,11 +71,8 @@ btemp tnode 0 v = temper
 
 .control
 set num_threads=1
-* the bench's ideal loops are solved by Newton passes on fixed sources: ngspice's default
-* operating-point method each time
-* (the configuration's operating point by transient does not settle leakage-defined nodes
-* to the tolerances below)
-optran 1 1 1 100n 10u 0
+* the ideal loops are solved by Newton passes on fixed sources, one op each
+.include default_op.ctl
 * tight tolerances: the ladder steps are read to 0.01 mV
 option reltol=1e-6 vntol=1e-8
 * vectors made before the first analysis live in the const plot and stay visible in

@@ -90,10 +90,7 @@ vib2 IB2 0 0
 iacv 0 VREF dc 0 ac 0
 
 .control
-* ngspice's default operating-point method (direct, gmin and source stepping, then a 10 us
-* transient): these stand-in benches were set up
-* for it; the whole-circuit benches take their operating point by transient
-optran 1 1 1 100n 10u 0
+.include default_op.ctl
 set num_threads=1
 save all
 op

@@ -107,10 +107,7 @@ bst gp 0 i = 5u*exp(-max(i(vcore),0)/100n)*(v(pd) < 0.5 ? 1 : 0)
 + v(xop1.vbp)={vdd-1.29} v(xop1.ntb)=0.5
 
 .control
-* ngspice's default operating-point method (direct, gmin and source stepping, then a 10 us
-* transient): these stand-in benches were set up
-* for it; the whole-circuit benches take their operating point by transient
-optran 1 1 1 100n 10u 0
+.include default_op.ctl
 set num_threads=1
 save all @m.xm1a1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xm1a1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xm1b1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xm1b1.msky130_fd_pr__nfet_01v8_lvt[vdsat]

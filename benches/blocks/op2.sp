@@ -73,10 +73,7 @@ cgns gns vdds {cgn}
 .nodeset v(gn)={vdd-1.15} v(nt)=0.7 v(xop2.vbp)={vdd-1.28} v(xop2.s2)=0.25
 
 .control
-* ngspice's default operating-point method (direct, gmin and source stepping, then a 10 us
-* transient): these stand-in benches were set up
-* for it; the whole-circuit benches take their operating point by transient
-optran 1 1 1 100n 10u 0
+.include default_op.ctl
 set num_threads=1
 op
 set ok = 1

@@ -88,10 +88,7 @@ vpdc pdc 0 pwl(0 0 5u 0 5.01u {vdd})
 xc vddc vdsc pdc tbcell
 
 .control
-* ngspice's default operating-point method (direct, gmin and source stepping, then a 10 us
-* transient): these stand-in benches were set up
-* for it; the whole-circuit benches take their operating point by transient
-optran 1 1 1 100n 10u 0
+.include default_op.ctl
 set num_threads=1
 save v(xa.VREF) v(xb.VREF) v(xc.VREF) v(vddb) i(v.xa.vinj) i(v.xb.vinj) i(v.xa.vcore) i(v.xb.vcore) i(v.xc.vcore) i(vdda) i(vdsa) i(vddc) i(vdsc) i(v.xc.viref) i(v.xc.vnt) i(v.xa.vnt) v(xa.IB) @m.xa.xmir.xmcb.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 20n 310u
