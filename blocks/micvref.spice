@@ -1,10 +1,5 @@
-* micvref: top of the macro, a trimmable 1.000 V current-mode bandgap with a 5 uA output.
-* Not a signoff cell: the benches include it. It wires the five leaf cells, carries the
-* two loop probes (Tian's method: a 0 V series source and a 0 A shunt source at each
-* op-amp output), three ammeters (core current, the starter's two injections) and the estimated
-* wire loads (marked ESTIMATE; they leave once the core is drawn and extracted).
-*
-* Pins (architecture, Ports): VDD VSS PD TRIM0..TRIM5 VREF IREF
+* micvref: top of the macro. Not a signoff cell: the benches include it.
+* Loop probes after Tian: a 0 V series source and a 0 A shunt source at each op-amp output.
 .subckt micvref VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF IREF
 
 * PTAT core, tapped R1 with its tap tree (TAPO) and replica chain (EAR), R2, R3, OP1's pair.
@@ -14,7 +9,7 @@ xcore VDD VSS EA EB NT VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 G1B G1A G1A G1B 
 
 * OP1: tail, first-stage load, second stage, Miller compensation; drives GP. Its output
 * sink is biased by IBN, an NTAT copy from the mirror; PDB holds its driver off in PD.
-xop1 VDD VSS NB NBT IBN PDB D1A D1B S1 GPO op1
+xop1 VDD VSS NBT IBN PDB D1A D1B S1 GPO op1
 * loop probe, PTAT loop: V(GP) = V(GPO) + vlp1; ilp1 injects into GP.
 vlp1 GP GPO dc 0 ac 0
 ilp1 VSS GP dc 0 ac 0

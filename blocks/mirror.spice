@@ -1,11 +1,4 @@
-* mirror: the cascoded PMOS mirror of micvref, its PD pull-ups and the VREF pull-down.
-*
-* Ports: VDD VSS PD PDB GP GN VC EA EB NT VREF IREF IB IBN
-*   GP  gate line of the PTAT sources, driven by OP1      GN  gate line of the NTAT sources, driven by OP2
-*   VC  cascode gate, generated in the starter            PD, PDB  power-down (PDB = not PD, from the starter)
-*   EA -> Q1, EB -> R1 + Q2..Q9, NT -> R2, VREF -> R3, IREF out (0.2 V .. VDD-0.5 V), IB -> starter's NB diode,
-*   IBN -> OP1's output-sink diode (NTAT copy, 1.5 uA)
-*
+* mirror: the cascoded PMOS mirror, its PD pull-ups and the VREF pull-down.
 * Every source is a pfet_01v8 unit W 5 u, L 20 u with a pfet_01v8_lvt cascode (gate VC) on top.
 * Unit: 0.20 uA (PTAT, tt 27 C) or 0.24 uA (NTAT): gm/ID 11.1 / 10.5, Vdsat 0.14 / 0.16 V at tt,
 * 0.11 / 0.14 V at ss_cold. Ratios are counts of equal units, each its own instance (no m), so

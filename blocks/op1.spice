@@ -1,35 +1,21 @@
-* op1: OP1 of the PTAT loop, without its input pair (M1A/M1B are in the core).
-* Two-stage Miller op-amp: folded-cascode first stage (the pair's drains fold through
-* pfet_01v8 cascodes onto an nfet_01v8 mirror with nfet_01v8_lvt cascodes), pfet_01v8
-* common-source second stage with an nfet_01v8 sink, Miller capacitor OUT -> X with a
-* nulling resistor.
-* Ports: VDD VSS NB NBT IBN PDB D1A D1B S1 OUT
-*   NB   not used here (kept for the planned interface; see Bias below)
-*   NBT  gate of the nfet_01v8 W2 L4 diode at 0.25 uA (trickle): the first stage's bias
-*   IBN  current in: the mirror's NTAT copy (about 1.5 uA) for the output sink
-*   PDB  power-down, active low: holds X at VDD (the driver off) while PD is high
-*   D1A, D1B, S1  drains and common source of the pair (nfet_01v8_lvt, bulk VSS)
-*   OUT  GP, gate line of the PTAT mirror; rises when V(G1B) - V(G1A) rises:
-*        G1B up -> more current out of D1B -> less down xmcb into X -> X down ->
-*        xm6 sources more -> OUT up
-* Why folded (DR2): D1A/D1B sit about 0.35-0.45 V below VDD, so the pair keeps about
-* 0.7 V beyond Vdsat at ss_cold with inputs at 0.82 V; the offset-critical devices are
-* pfet_01v8 sources (A 5.86 mV um, low gm/ID, the top has headroom) and an nfet_01v8
-* mirror (A 3.36 mV um) at a quarter of the pair's current, not pfet_01v8_lvt (A 10.9).
-* Supply ramp (issue 4): both ends of Cc follow VDD (OUT = GP = VDD - Vsg of the mirror,
-* X = VDD - Vsg of xm6), so a ramp puts no current through Cc.
-* Bias: every current is a copy of NBT, the always-on trickle. DR5: nothing here
-* follows GP. NBT is there from PD release, so the large gate node VBP (about 6 pF)
-* settles while the starter works instead of after the PTAT loop is up; and since the
-* first and second stages scale together, the loop's phase margin does not move with
-* NBT's +-50 % spread (only its crossover does).
-* Sizes: gm/ID tables (build/tables) and operating points at tt, ss_cold, ff_hot.
-* The kit's bins end at L = 20 um: longer devices are series stacks of separate
-* L = 20 instances; ratioed devices are separate equal units (equal W keeps one bin).
-* Currents at tt (unit Iu = 0.125 uA): VBP reference 4 Iu, tail feed 1 Iu, folding
-* sources 2 x 5 Iu (the tail's 8 Iu = 1.0 uA plus 2 x 1 Iu down the cascodes),
-* output stage 1.5 uA: 3.4 uA from VDD, the pair's current included.
-.subckt op1 VDD VSS NB NBT IBN PDB D1A D1B S1 OUT
+* op1: OP1 of the PTAT loop; its input pair is in the core.
+* OUT rises with V(G1B) - V(G1A): G1B up -> more current out of D1B -> less down xmcb
+* into X -> X down -> xm6 sources more -> OUT up.
+* Folded (DR2): D1A/D1B sit 0.35-0.45 V below VDD, so the pair keeps about 0.7 V beyond
+* Vdsat at ss_cold with inputs at 0.82 V. The offset-critical devices are pfet_01v8
+* sources (A 5.86 mV um) and an nfet_01v8 mirror (A 3.36 mV um) at a quarter of the
+* pair's current, not pfet_01v8_lvt (A 10.9).
+* Both ends of Cc follow VDD (OUT = VDD - Vsg of the mirror, X = VDD - Vsg of xm6), so a
+* supply ramp puts no current through Cc.
+* Every bias current is a copy of NBT, the always-on trickle; nothing here follows GP
+* (DR5). NBT is there from PD release, so VBP (about 6 pF) settles while the starter
+* works; the two stages scale together, so NBT's +-50 % spread moves the crossover, not
+* the phase margin.
+* The kit's bins end at L = 20 um: longer devices are series stacks of L = 20 instances;
+* ratioed devices are separate equal units (equal W keeps one bin).
+* Currents at tt (Iu = 0.125 uA): VBP reference 4 Iu, tail feed 1 Iu, folding sources
+* 2 x 5 Iu, output stage 1.5 uA: 3.4 uA from VDD with the pair.
+.subckt op1 VDD VSS NBT IBN PDB D1A D1B S1 OUT
 
 * ---- PMOS reference VBP from NBT
 * two copies of the NBT diode (W2 L4 each): 0.5 uA into the VBP diode
@@ -109,8 +95,8 @@ xmnb    nmb   Y   VSS   VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=
 xm6     OUT   X   VDD   VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ---- output sink: 6 units (W2 L4) mirrored 1:1 from a diode of 6 equal units fed by IBN,
-* the mirror's NTAT copy (about 1.5 uA at tt). Not from NB (design review DR5: NB follows
-* GP) and not from the trickle: the trickle moves with VDD, so X = VDD - Vsg(xm6) moved
+* the mirror's NTAT copy (about 1.5 uA at tt). Not from NB (DR5: NB follows GP) and
+* not from the trickle: the trickle moves with VDD, so X = VDD - Vsg(xm6) moved
 * against GP and a supply ramp put current through Cc (2.3 mV at VREF, 1 ms ramp, tt).
 * The NTAT current is zero in the all-off state: the starter then pulls GP low itself.
 * Vdsat about 70 mV against GP >= 0.35 V (ss_cold); L4 holds off VDD in power-down.

@@ -1,26 +1,15 @@
-* op2: OP2 of the NTAT loop, complete: nfet_01v8_lvt pair, folded cascode, output GN.
-* The NTAT loop is OP2 -> GN -> MP3 (mirror) -> NT (R2 to VSS) -> OP2, a two-stage loop
-* (gm3 R2 about 6-10). Its compensation is a capacitor from NT to the source of the
-* output-side nfet cascode (indirect Miller compensation through a current buffer);
-* OP2's output GN carries the mirror's 6-15 pF.
-* Ports: VDD VSS NB INN NT OUT
-*   NB   gate of the nfet_01v8 W4 L4 diode at 1.0 uA (PTAT copy): all of OP2's bias
-*   INN  EA, inverting input
-*   NT   non-inverting input (as seen at OUT) and the node where MP3 drives R2
-*   OUT  GN, gate line of MP3, MP5, MP7; rises when V(NT) - V(INN) rises:
-*        NT up -> xm1b takes more of the tail -> xm1a less -> more current down the
-*        A-side cascode into GN -> GN up
-* Supply ramp (issue 4 case 2): the compensation capacitor joins NT and the cascode's
-* source, both VSS-referenced (Vbe and about 0.15 V), so a VDD ramp puts no current
-* into NT. A capacitor from GN (which follows VDD) to NT would put C dVDD/dt into NT,
-* C x 1980 V/s x 227 kOhm at VREF: 2.2 mV for 5 pF, which this scheme avoids.
-* Bias: every current is a copy of NB (op2 has no NBT port). There is no output stage:
-* GN is the folded cascode's output; NB follows GP, not GN, so no loop closes through
-* OP2's bias (the DR5 case is OP1's).
-* Sizes: gm/ID tables (build/tables) and operating points at tt, ss_cold, ff_hot.
-* Currents at tt (unit Iu = 0.25 uA): VBP2 reference 1 Iu, tail feed 1 Iu, folding
-* sources 2 x 5 Iu (the tail's 6 Iu = 1.5 uA plus 2 x 0.5 uA down the cascodes):
-* 3.0 uA from VDD at the unit's nominal value (2.9 uA simulated at tt).
+* op2: OP2 of the NTAT loop, with its own nfet_01v8_lvt pair.
+* OUT (GN) rises with V(NT) - V(INN): NT up -> xm1b takes more of the tail -> xm1a less ->
+* more current down the A-side cascode into GN -> GN up.
+* The NTAT loop OP2 -> GN -> MP3 -> NT (R2) has gm3 R2 of about 6-10 in it: two stages.
+* Compensation is a capacitor from NT to the source of the output-side nfet cascode
+* (indirect Miller through a current buffer). Both its ends are VSS-referenced (Vbe and
+* about 0.15 V), so a supply ramp puts no current into NT; a capacitor from GN, which
+* follows VDD, would put C dVDD/dt into NT: 2.2 mV at VREF for 5 pF on the 1 ms ramp.
+* Every bias current is a copy of NB. NB follows GP, not GN, so no loop closes through
+* OP2's bias.
+* Currents at tt (Iu = 0.25 uA): VBP2 reference 1 Iu, tail feed 1 Iu, folding sources
+* 2 x 5 Iu: 3.0 uA from VDD nominal, 2.9 uA simulated at tt.
 * Offset (sensitivity run, tt, kit A values): pair 1.37 mV, sources 0.56, mirror 0.39,
 * total 1.53 mV sigma.
 .subckt op2 VDD VSS NB INN NT OUT

@@ -1,10 +1,4 @@
-* starter: PD inverter, trickle, NB and NBT diodes, VC generation and the start-up detector.
-*
-* Ports: VDD VSS PD PDB VREF NB NBT VC IB INJ INJE
-*   PD in (static CMOS), PDB out (to the mirror's pull-ups), VREF in (sensed only),
-*   NB, NBT out (op-amp bias gates), VC out (cascode gate of the mirror),
-*   IB in (MPB's PTAT copy, 1.0 uA at tt 27 C), INJ out (sinks from GP while VREF < Vbe),
-*   INJE out (sources into EA while VREF < Vbe: steers OP1, see below).
+* starter: PD inverter, trickle, NB and NBT diodes, VC, start-up detector.
 .subckt starter VDD VSS PD PDB VREF NB NBT VC IB INJ INJE
 
 * ---- PD inverter: PDB = not PD; both devices hold VDD off in one state or the other: L 0.5 u

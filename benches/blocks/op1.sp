@@ -2,9 +2,8 @@ op1 block bench: OP1 with a copy of its pair in a closed PTAT loop of stand-ins
 * Stand-ins (bench only): pfet_01v8 MP1/MP2 W12 L4 from GP (2 uA each at tt, gm about
 * 24 uS) into kit pnp Q1 (EA) and into R1 = 27 kOhm plus 8 kit pnps (EB is the tap);
 * CGP loads GP to the planned mirror gate capacitance (12 pF; 8 and 20 pF with
-* --at cgp=...); 30 kOhm tap tree and replica chain in front of the pair's gates; NB and
-* NBT ideal diodes fed by current sources (NB: 0.45 x the MP1 current + 0.1 uA, a PTAT
-* copy plus trickle, 1.0 uA at tt; NBT: 0.25 uA, inbt for the +-50 % cases).
+* --at cgp=...); 30 kOhm tap tree and replica chain in front of the pair's gates; the NBT
+* diode fed by a current source (0.25 uA, inbt for the +-50 % cases).
 * The pair: a copy of the core's quad, four separate nfet_01v8_lvt. The core plans
 * W12 L24, but the kit's bins end at L = 20 um (L = 24 has no model), so the bench
 * uses the same area as W14.4 L20.
@@ -21,14 +20,14 @@ op1 block bench: OP1 with a copy of its pair in a closed PTAT loop of stand-ins
 *   iq_ua         OP1's supply current, the pair's included
 *   sink_ua       the output sink's current (from NBT, DR5)
 *   pm_deg, fc_khz  phase margin and crossover of the PTAT loop
-*   beta_db       feedback factor GP -> G1B - G1A at 1 mHz (for the lead)
+*   beta_db       feedback factor GP -> G1B - G1A at 1 mHz
 *   icore_ua, vgp_v, vin_v  operating point: core current, GP, the pair's common mode
-*   ramp_vin_uv  supply ramp (issue 4): VDD 1.62 -> 1.98 V at 1980 V/s later in the transient;
+*   ramp_vin_uv  supply ramp: VDD 1.62 -> 1.98 V at 1980 V/s later in the transient;
 *                change of V(G1B) - V(G1A) against its static value at the same VDD
 *                (interpolated between the settled values before and after the ramp)
 *   ramp_err_mv  the same at VREF, times R3/R1 = 8.4 (calculated from ramp_vin_uv)
 *   wake_us      PD release of the stand-in loop (transient, at {vdd}): 10-50 us power-down
-*                (NBT and NB's trickle at 0, GP pulled to VDD through 1 kOhm, bench
+*                (NBT at 0, GP pulled to VDD through 1 kOhm, bench
 *                starter off), then release; last instant the core current is outside
 *                0.1 % of its final value, from release (indicative: 40 us of PD, not
 *                the leakage-settled state of a long one)
@@ -46,9 +45,6 @@ spd  vdd gp pd 0 swpd
 vop  vdd vdda 0
 
 * bias diodes (ideal current sources into the starter's planned diodes)
-xdnb  nb  nb  0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-fnb   vdd nb  vcore 0.45
-inb0  vdd nb  dc 0.1u pwl(0 0.1u 10u 0.1u 10.1u 0 50u 0 50.1u 0.1u)
 xdnbt nbt nbt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 inbt  vdd nbt dc {inbt} pwl(0 {inbt} 10u {inbt} 10.1u 0 50u 0 50.1u {inbt})
 * OP1's output-sink bias: the mirror's NTAT copy (IBN, 1.5 uA) as an ideal source; PDB
@@ -57,7 +53,7 @@ inbn  vdd nbn dc 1.5u pwl(0 1.5u 10u 1.5u 10.1u 0 50u 0 50.1u 1.5u)
 vpdb  pdbb 0 dc {vdd} pwl(0 {vdd} 10u {vdd} 10.1u 0 50u 0 50.1u {vdd})
 
 * OP1 under test
-xop1 vdda 0 nb nbt nbn pdbb d1a d1b s1 outo op1
+xop1 vdda 0 nbt nbn pdbb d1a d1b s1 outo op1
 * loop probe: V(gp) = V(outo) + vlp; ilp injects into gp
 vlp  gp outo dc 0 ac 1
 ilp  0 gp dc 0 ac 0

@@ -16,7 +16,7 @@ op2 block bench: OP2 in its NTAT loop with stand-ins
 *                at 0, GN pulled to VDD through 1 kOhm), then release; last instant MP3's
 *                current is outside 0.1 % of its final value, from release (indicative:
 *                EA stays up and NB returns at once, which the top does not give)
-*   ramp_err_mv  issue 4 case 2, by transient: VDD ramps 1.62 -> 1.98 V at 1980 V/s; the
+*   ramp_err_mv  by transient: VDD ramps 1.62 -> 1.98 V at 1980 V/s; the
 *                change of MP3's current against its static value at the same VDD
 *                (interpolated between the settled values before and after the ramp),
 *                times R3 = 227 kOhm (MP5 copies MP3 into VREF)
