@@ -1,8 +1,8 @@
 """The README's plots, from a sign-off run: python3 -m micvref.plots [RUN_DIR] (make plots).
 
-Writes docs/vref_temp.png (trimmed VREF and IREF against temperature at each corner, from
-the tc bench), docs/trim_ladder.png (VREF against code at each corner, from the trim bench)
-and docs/wakeup_tt.png (the three wake-up transients at tt, from the wakeup bench).
+Writes doc/vref_temp.png (trimmed VREF and IREF against temperature at each corner, from
+the tc bench), doc/trim_ladder.png (VREF against code at each corner, from the trim bench)
+and doc/wakeup_tt.png (the three wake-up transients at tt, from the wakeup bench).
 """
 
 from __future__ import annotations
@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-DOCS = ROOT / "docs"
+DOCS = ROOT / "doc"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
@@ -75,7 +75,7 @@ def main(argv: list[str]) -> int:
     vref_temp(run)
     trim_ladder(run)
     wakeup(run)
-    print("plots: docs/vref_temp.png, docs/trim_ladder.png, docs/wakeup_tt.png")
+    print("plots: doc/vref_temp.png, doc/trim_ladder.png, doc/wakeup_tt.png")
     return 0
 
 

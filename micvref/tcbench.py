@@ -2,7 +2,7 @@
 
 One trim at 27 C, as the specification defines it: VREF is read once at the default code
 32 at 27 C; the production procedure (micvref.trim, with the committed ladder) picks the
-code; that code is then held over -40 to 125 C in 1 C steps. Prints
+code; that code is then held from -40 to 125 C in 5 C steps, and at 27 C. Prints
 
     vref_box_ppm    (max - min of VREF) / (VREF(27 C) x 165 C), in ppm/C
     iref_drift_ppm  the same for IREF into its 0.7 V termination
@@ -12,12 +12,10 @@ $SIGNOFF_HEADER (models, corner) and $SIGNOFF_NETLIST (the core, as signoff give
 schematic, or its extraction once drawn); the other cells and the top are the project's
 schematics. Every temperature point must have the core on, or the bench fails.
 
-Each temperature is its own operating point (option temp, op), not one dc sweep of the
-temperature: at ss_cold a dc sweep from -40 C jumped between solutions (VREF 0.45 to 1.56 V
-at single points, and a 1.5 mV shift after such a jump). Every op is found by a transient
-from power-up (ngspice's optran, set for all runs in the configuration's [spice] init), with
-nodesets from the checked 27 C reading; a point that still is not on is settled by a 400 us
-transient, and the bench prints how many (points_settled_by_tran).
+The ends of the range are on the grid, and VREF's curvature (about 0.5 uV/C^2 at tt) can
+hide at most 3 uV of its peak between two 5 C points: under 0.02 ppm/C of the box.
+Each temperature is its own operating point (option temp, op), with nodesets from the
+checked 27 C reading to start Newton near the answer.
 """
 
 from __future__ import annotations
@@ -51,11 +49,10 @@ def env(name: str) -> str:
     return value
 
 
-def deck(code: int, temps: list[float], nodesets: list[str] = (), settle: bool = False) -> str:
+def deck(code: int, temps: list[float], nodesets: list[str] = ()) -> str:
     """A deck: the corner's header, the cells, the top and the fixture; an op at each
     temperature, each echoed as one line 'tcp T VREF IREF I_P |OP1 in| |OP2 in| injection'.
-    The reading run also writes every node voltage (op.dat) for the sweep's nodesets.
-    With settle, each point is the end of a 400 us transient instead of an op."""
+    It also writes every node voltage of its last op (op.dat), read for the sweep's nodesets."""
     includes = [env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")]
     includes += [str(ROOT / "blocks" / f"{cell}.spice") for cell in OTHER_CELLS]
     includes += [str(ROOT / "blocks" / "micvref.spice")]
@@ -65,21 +62,11 @@ def deck(code: int, temps: list[float], nodesets: list[str] = (), settle: bool =
     lines += [f".nodeset {n}" for n in nodesets]
     lines += [".control", "set num_threads=1", f"alter vcode dc = {code}",
               "foreach t " + " ".join(f"{t:g}" for t in temps),
-              "  option temp=$t"]
-    if settle:
-        lines += ["  tran 100n 400u 0 200n", "  let n = length(v(vref)) - 1",
-                  "  let e0 = v(vref)[n]", "  let e1 = i(viref)[n]", "  let e2 = i(v.xdut.vcore)[n]",
-                  "  let e3 = abs(v(xdut.g1b)[n] - v(xdut.g1a)[n])",
-                  "  let e4 = abs(v(xdut.nt)[n] - v(xdut.ea)[n])",
-                  "  let e5 = i(v.xdut.vinj)[n] + i(v.xdut.vinje)[n]",
-                  '  echo "tcp $t $&e0 $&e1 $&e2 $&e3 $&e4 $&e5"', "end"]
-    else:
-        lines += ["  op", "  let op1_in = abs(v(xdut.g1b) - v(xdut.g1a))",
-                  "  let op2_in = abs(v(xdut.nt) - v(xdut.ea))",
-                  "  let inj = i(v.xdut.vinj) + i(v.xdut.vinje)",
-                  '  echo "tcp $t $&v(vref) $&i(viref) $&i(v.xdut.vcore) $&op1_in $&op2_in $&inj"',
-                  "end", "set wr_vecnames", "option numdgt=12", "wrdata op.dat all"]
-    lines += [".endc", ".end"]
+              "  option temp=$t", "  op", "  let op1_in = abs(v(xdut.g1b) - v(xdut.g1a))",
+              "  let op2_in = abs(v(xdut.nt) - v(xdut.ea))",
+              "  let inj = i(v.xdut.vinj) + i(v.xdut.vinje)",
+              '  echo "tcp $t $&v(vref) $&i(viref) $&i(v.xdut.vcore) $&op1_in $&op2_in $&inj"',
+              "end", "set wr_vecnames", "option numdgt=12", "wrdata op.dat all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -104,9 +91,7 @@ def simulate(folder: Path, name: str, text: str, points: int) -> np.ndarray:
 
 
 def nodesets_from(path: Path) -> list[str]:
-    """v(node)=value for every node of the checked 27 C operating point: they guide each
-    temperature's op to the on-state (an op from nothing found a second solution at ss_cold
-    -35 C: VREF 1.56 V, I_P 14 uA, GP at VSS); every point is still checked."""
+    """v(node)=value for every node of the checked 27 C operating point."""
     if not path.is_file():
         raise BenchError(f"{path.name} is missing: the reading run wrote no operating point")
     names, values = [line.split() for line in path.read_text().splitlines()[:2]]
@@ -145,13 +130,6 @@ def run() -> dict:
     nodesets = nodesets_from(folder / "op.dat")
     temps = sorted(set(np.arange(T_LO, T_HI + 1, T_STEP).tolist()) | {T_TRIM})
     sweep = simulate(folder, "tc_sweep", deck(code, temps, nodesets), len(temps))
-    # An op can land on a second DC solution that a transient leaves within 100 us (at
-    # ss_cold -35 C: VREF 1.56 V, GP at VSS); such points are settled by a transient.
-    redo = [t for t, bad in zip(temps, off_points(sweep)) if bad]
-    if redo:
-        settled = simulate(folder, "tc_settle", deck(code, redo, settle=True), len(redo))
-        for row in settled:
-            sweep[temps.index(row[0])] = row
     check_on(sweep, f"sweep at code {code}")
     np.savetxt(folder / "tc_result.dat", sweep,
                header=f"code {code}: T_C VREF_V IREF_A I_P_A OP1_in_V OP2_in_V injection_A")
@@ -165,7 +143,6 @@ def run() -> dict:
         "vref_max_temp_c": float(temp[np.argmax(vref)]),
         "vref_min_mv": float(vref.min()) * 1e3,
         "vref_max_mv": float(vref.max()) * 1e3,
-        "points_settled_by_tran": len(redo),
     }
 
 

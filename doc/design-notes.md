@@ -4,7 +4,7 @@ Each design failure met so far: what failed, its cause, its fix. Figures name th
 corner that showed them (`signoff sim signoff/micvref.toml BENCH --corner C --samples 0`,
 block benches `blk_*`, or the whole circuit's benches).
 
-## Issue 2: first cut of the whole circuit
+## First cut of the whole circuit
 
 ### Whole circuit (wiring and integration)
 
@@ -38,23 +38,14 @@ block benches `blk_*`, or the whole circuit's benches).
    the core's R2 gives I_N = 2.68 uA, not the plan's 2.4 uA, and MP7 was sized for 2.4.
    Fix: MP7 of 9 units instead of 10 (chosen from the tc bench's I_P(T) and I_N(T) at every
    corner): 5.08 uA, about 80 ppm/C.
-6. **Second DC solutions.** The tc bench's dc sweep of temperature at ss_cold jumped between
-   solutions (VREF 0.45 V, 1.56 V at single points, then a 1.5 mV shift), and a plain op
-   found VREF 1.56 V with GP at VSS at ss_cold -35 C and VREF 0.64 V at tt 105 C. A
-   transient started from the 1.56 V state (all node voltages as initial conditions) stays
-   there for about 20 us and reaches the normal state by 100 us: the state is not stable,
-   but the cause of a second equilibrium is not yet understood. The first whole CI run then
-   failed: `loop` at ss_cold -40 C found the 1.56 V state at one code, where a rerun of the
-   same deck did not (the op starts from the last analysis' solution). Fix for the benches:
-   every operating point is found by a transient from power-up (ngspice's `optran 0 0 0
-   50n 300u 10u`, in the `[spice]` init of the configuration; the same VREF to 10 uV at tt
-   as a plain op, at about 8 s an op); the trim sweep keeps Newton and gmin stepping between
-   codes. The tc bench takes one op a temperature and would settle a point that is still not
-   on by a 400 us transient, saying how many (`points_settled_by_tran`, 0 at every corner
-   now). The circuit's second equilibrium stays open (pending). With the power-down state
-   also found by transient, wake-up from PD release at ss_cold moved from 32 to 40.7 us
-   (limit 50, target 30): the power-down state of leakage-held nodes differs between the two
-   methods; the transient one is the one a part reaches. Open against the target.
+6. **"Second DC solutions" that were the fallback's snapshots.** The tc bench's dc sweep of
+   temperature at ss_cold jumped between solutions (VREF 0.45 V, 1.56 V at single points),
+   and a plain op found VREF 1.56 V with GP at VSS at ss_cold -35 C and VREF 0.64 V at tt
+   105 C. A transient from the 1.56 V state reached the on state by 100 us. The first fix
+   took every operating point by a 300 us transient from power-up (`optran 0 0 0 50n 300u
+   10u`): about 25 s an op, 15 minutes a tc corner, and PD release at ss_cold moved from 32
+   to 40.7 us because leakage-held nodes settle differently. The cause, found later (see
+   Corners, mismatch and review repairs), was the simulator's, not the circuit's.
 
 ### Benches
 
@@ -104,7 +95,7 @@ block benches `blk_*`, or the whole circuit's benches).
 22. **ac runs landed in another operating point than the op** (block bench): nodesets and a
     check of the loop gain at low frequency.
 23. **OP2 without compensation**: 5-36 deg; a GN-to-NT Miller capacitor large enough would
-    need 5 pF or more (2.2 mV on the 1 ms ramp, issue 4 case 2). Fix: 10.1 pF from NT to
+    need 5 pF or more (2.2 mV at VREF on the 1 ms ramp). Fix: 10.1 pF from NT to
     the output cascode's source NMA (both VSS-referenced): ramp error 0.03 mV (`blk_op2`).
 24. **OP2's wake-up 36 us at ss_cold** (block bench): GN slews down from VDD at
     0.05-0.08 V/us. Partial fix: a slew helper (32 us in the block bench); still open.
