@@ -2,7 +2,8 @@
 * The mirror and the starter with stand-ins for the core and the op-amps. Prints:
 *   ip_ua in_ua iref_ua vref_mv, the copy ratios, vc_v, vds_src_mv, iq_starter_ua,
 *   headroom_min_mv (smallest Vds - Vdsat over the 16 mirror devices with VREF set to 1.06 V by
-*   R1, IREF at 0.2 V, 0.7 V and VDD - 0.5 V) and its device, rout_vref_kohm, rout_iref_mohm,
+*   R1, IREF at 0.2 V, 0.7 V and VDD - 0.5 V) and its device, the same for the IREF branches
+*   alone at VDD - 0.5 V (headroom_iref_hi_mv, and each device's), rout_vref_kohm, rout_iref_mohm,
 *   c_gp_pf, c_gn_pf, c_vc_pf (the mirror's input capacitance at each gate line).
 .include ../../blocks/mirror.spice
 .include ../../blocks/starter.spice
@@ -457,9 +458,38 @@ if m < $hmin
   set hmin = $&m
   set hdev = mcb
 end
+* the IREF branches alone at VDD - 0.5 V, the top of IREF's range
+let hi_mp6 = v(vdd) - v(xmir.s6) - @m.xmir.xmp6_1.msky130_fd_pr__pfet_01v8[vdsat]
+let hi_mc6 = v(xmir.s6) - v(IREF) - @m.xmir.xmc6.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let hi_mp7 = v(vdd) - v(xmir.s7) - @m.xmir.xmp7_1.msky130_fd_pr__pfet_01v8[vdsat]
+let hi_mc7 = v(xmir.s7) - v(IREF) - @m.xmir.xmc7.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+set ihmin = 10
+set ihdev = none
+foreach dev mp6 mc6 mp7 mc7
+  let m = hi_$dev
+  if m < $ihmin
+    set ihmin = $&m
+    set ihdev = $dev
+  end
+end
+let ihmin_mv = $ihmin*1e3
+let hi_mp6_mv = hi_mp6*1e3
+let hi_mc6_mv = hi_mc6*1e3
+let hi_mp7_mv = hi_mp7*1e3
+let hi_mc7_mv = hi_mc7*1e3
+let vds_src6_mv = (v(vdd) - v(xmir.s6))*1e3
+let vds_src7_mv = (v(vdd) - v(xmir.s7))*1e3
 let hmin_mv = $hmin*1e3
 let hmin_07_mv = $h07*1e3
 echo "headroom_iref07_mv = $&hmin_07_mv"
+echo "headroom_iref_hi_mv = $&ihmin_mv"
+echo "headroom_iref_hi_device: $ihdev"
+echo "headroom_mp6_hi_mv = $&hi_mp6_mv"
+echo "headroom_mc6_hi_mv = $&hi_mc6_mv"
+echo "headroom_mp7_hi_mv = $&hi_mp7_mv"
+echo "headroom_mc7_hi_mv = $&hi_mc7_mv"
+echo "vds_src6_hi_mv = $&vds_src6_mv"
+echo "vds_src7_hi_mv = $&vds_src7_mv"
 echo "headroom_min_mv = $&hmin_mv"
 echo "headroom_min_device: $hdev"
 quit 0
