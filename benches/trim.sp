@@ -8,6 +8,10 @@ vpd PD 0 0
 .include fixture.spice
 .control
 set num_threads=1
+* each code step switches the tap tree at once: the sweep continues from the last code with
+* Newton and gmin stepping; the global operating point by transient (optran, [spice] init)
+* stays as the last resort
+optran 1 1 1 50n 300u 10u
 dc vcode 0 63 1
 .include core_on.ctl
 let vk = v(vref)

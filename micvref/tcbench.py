@@ -14,8 +14,11 @@ schematics. Every temperature point must have the core on, or the bench fails.
 
 The ends of the range are on the grid, and VREF's curvature (about 0.5 uV/C^2 at tt) can
 hide at most 3 uV of its peak between two 5 C points: under 0.02 ppm/C of the box.
-Each temperature is its own operating point (option temp, op), with nodesets from the
-checked 27 C reading to start Newton near the answer.
+
+The reading takes the configuration's operating point (a transient from power-up). Each
+temperature of the sweep is its own op (option temp, op) by Newton from nodesets of the
+checked reading, then gmin stepping; a point that still is not on is taken instead from
+the end of a 400 us transient, and the bench prints how many (points_by_transient).
 """
 
 from __future__ import annotations
@@ -49,10 +52,11 @@ def env(name: str) -> str:
     return value
 
 
-def deck(code: int, temps: list[float], nodesets: list[str] = ()) -> str:
-    """A deck: the corner's header, the cells, the top and the fixture; an op at each
-    temperature, each echoed as one line 'tcp T VREF IREF I_P |OP1 in| |OP2 in| injection'.
-    It also writes every node voltage of its last op (op.dat), read for the sweep's nodesets."""
+def deck(code: int, temps: list[float], nodesets: list[str] = (), settle: bool = False) -> str:
+    """A deck: the corner's header, the cells, the top and the fixture; at each temperature
+    one line 'tcp T VREF IREF I_P |OP1 in| |OP2 in| injection', from an op, or with settle
+    from the end of a 400 us transient. An op deck also writes every node voltage of its
+    last op (op.dat), read for the sweep's nodesets."""
     includes = [env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")]
     includes += [str(ROOT / "blocks" / f"{cell}.spice") for cell in OTHER_CELLS]
     includes += [str(ROOT / "blocks" / "micvref.spice")]
@@ -60,13 +64,26 @@ def deck(code: int, temps: list[float], nodesets: list[str] = ()) -> str:
     lines += [f'.include "{path}"' for path in includes]
     lines += ["vdd VDD 0 {vdd}", "vpd PD 0 0", f'.include "{ROOT / "benches" / "fixture.spice"}"']
     lines += [f".nodeset {n}" for n in nodesets]
-    lines += [".control", "set num_threads=1", f"alter vcode dc = {code}",
-              "foreach t " + " ".join(f"{t:g}" for t in temps),
-              "  option temp=$t", "  op", "  let op1_in = abs(v(xdut.g1b) - v(xdut.g1a))",
-              "  let op2_in = abs(v(xdut.nt) - v(xdut.ea))",
-              "  let inj = i(v.xdut.vinj) + i(v.xdut.vinje)",
-              '  echo "tcp $t $&v(vref) $&i(viref) $&i(v.xdut.vcore) $&op1_in $&op2_in $&inj"',
-              "end", "set wr_vecnames", "option numdgt=12", "wrdata op.dat all", ".endc", ".end"]
+    lines += [".control", "set num_threads=1", f"alter vcode dc = {code}"]
+    if nodesets:
+        # no supply ramp in the fallback: after a ramped transient op, ngspice 45 solved later
+        # ops of the run with every source at zero
+        lines += ["optran 1 1 0 50n 300u 0"]
+    lines += ["foreach t " + " ".join(f"{t:g}" for t in temps), "  option temp=$t"]
+    if settle:
+        lines += ["  tran 100n 400u 0 200n", "  let n = length(v(vref)) - 1",
+                  "  let e0 = v(vref)[n]", "  let e1 = i(viref)[n]", "  let e2 = i(v.xdut.vcore)[n]",
+                  "  let e3 = abs(v(xdut.g1b)[n] - v(xdut.g1a)[n])",
+                  "  let e4 = abs(v(xdut.nt)[n] - v(xdut.ea)[n])",
+                  "  let e5 = i(v.xdut.vinj)[n] + i(v.xdut.vinje)[n]",
+                  '  echo "tcp $t $&e0 $&e1 $&e2 $&e3 $&e4 $&e5"', "end"]
+    else:
+        lines += ["  op", "  let op1_in = abs(v(xdut.g1b) - v(xdut.g1a))",
+                  "  let op2_in = abs(v(xdut.nt) - v(xdut.ea))",
+                  "  let inj = i(v.xdut.vinj) + i(v.xdut.vinje)",
+                  '  echo "tcp $t $&v(vref) $&i(viref) $&i(v.xdut.vcore) $&op1_in $&op2_in $&inj"',
+                  "end", "set wr_vecnames", "option numdgt=12", "wrdata op.dat all"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -130,6 +147,11 @@ def run() -> dict:
     nodesets = nodesets_from(folder / "op.dat")
     temps = sorted(set(np.arange(T_LO, T_HI + 1, T_STEP).tolist()) | {T_TRIM})
     sweep = simulate(folder, "tc_sweep", deck(code, temps, nodesets), len(temps))
+    redo = [t for t, bad in zip(temps, off_points(sweep)) if bad]
+    if redo:
+        settled = simulate(folder, "tc_settle", deck(code, redo, settle=True), len(redo))
+        for row in settled:
+            sweep[temps.index(row[0])] = row
     check_on(sweep, f"sweep at code {code}")
     np.savetxt(folder / "tc_result.dat", sweep,
                header=f"code {code}: T_C VREF_V IREF_A I_P_A OP1_in_V OP2_in_V injection_A")
@@ -143,6 +165,7 @@ def run() -> dict:
         "vref_max_temp_c": float(temp[np.argmax(vref)]),
         "vref_min_mv": float(vref.min()) * 1e3,
         "vref_max_mv": float(vref.max()) * 1e3,
+        "points_by_transient": len(redo),
     }
 
 
