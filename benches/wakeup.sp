@@ -1,12 +1,12 @@
 * micvref wakeup bench: three transients into the 10 pF load at code 32
 *   pd:    supply settled, PD falls at 10 us; run to 410 us
-*   ramp1u: VDD 0 -> corner VDD in 1 us from t = 10 us, PD low; run to 410 us
-*   ramp1m: VDD 0 -> corner VDD in 1 ms from t = 10 us, PD low; run to 1.41 ms
+*   ramp1u: VDD 0 -> corner VDD in 1 us from t = 10 us, PD low, IREF up to 0.7 V with VDD; run to 410 us
+*   ramp1m: the same over 1 ms; run to 1.41 ms
 * Each run ends at least 300 us after its event with the supply settled. Each writes time,
 * VREF, VDD and the core's signals to a file; the post script (micvref.settle) checks that
 * each run ends with the core on (as benches/core_on.ctl does after an op), takes
 * the last instant VREF is outside +-0.1 % of its final value, from PD falling or from VDD
-* crossing 1.62 V, and prints t_pd_us, t_ramp1u_us, t_ramp1m_us.
+* crossing 1.62 V, and prints t_pd_us, t_ramp1u_us, t_ramp1m_us and ramp1m_err_mv.
 .include ../blocks/micvref.spice
 vdd VDD 0 {vdd}
 vpd PD 0 pwl(0 {vdd} 10u {vdd} 10.01u 0)
@@ -21,11 +21,20 @@ tran 20n 410u 0 50n
 wrdata wake_pd v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1b)-v(xdut.g1a) v(xdut.nt)-v(xdut.ea) i(v.xdut.vinj)+i(v.xdut.vinje)
 let vddc = v(vdd)[0]
 set vddc = "$&vddc"
+* On the ramps IREF's termination follows VDD up to 0.7 V. A fixed 0.7 V with VDD at 0
+* forward-biases the drains of the IREF cascodes (MC6, MC7) into their well: 0.37 mA at ff_hot,
+* and there ngspice crawled through the ramp's first 3 us in 0.1 ns steps (5 of its 7 minutes).
+let t07 = 10u + 1u * 0.7 / vddc
+set t07u = "$&t07"
+let t07 = 10u + 1m * 0.7 / vddc
+set t07m = "$&t07"
 alter @vpd[pwl] = [ 0 0 1 0 ]
 alter @vdd[pwl] = [ 0 0 10u 0 11u $vddc ]
+alter @viref[pwl] = [ 0 0 10u 0 $t07u 0.7 ]
 tran 20n 410u 0 50n
 wrdata wake_ramp1u v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1b)-v(xdut.g1a) v(xdut.nt)-v(xdut.ea) i(v.xdut.vinj)+i(v.xdut.vinje)
 alter @vdd[pwl] = [ 0 0 10u 0 1.01m $vddc ]
+alter @viref[pwl] = [ 0 0 10u 0 $t07m 0.7 ]
 tran 20n 1.41m 0 50n
 wrdata wake_ramp1m v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1b)-v(xdut.g1a) v(xdut.nt)-v(xdut.ea) i(v.xdut.vinj)+i(v.xdut.vinje)
 .endc

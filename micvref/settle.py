@@ -84,8 +84,8 @@ def settle_time(time: np.ndarray, vref: np.ndarray, t_event: float) -> float:
 
 
 def ramp_error(time: np.ndarray, vref: np.ndarray, vdd: np.ndarray, t_event: float) -> float:
-    """Largest |VREF - final| from VDD crossing 1.62 V to the end of the ramp (issue 4, case 2:
-    supply rejection while the supply still rises); 0 where the corner's VDD is 1.62 V."""
+    """Largest |VREF - final| from VDD crossing 1.62 V to the end of the ramp (supply
+    rejection while the supply still rises); 0 where the corner's VDD is 1.62 V."""
     end = np.nonzero(vdd >= RAMP_END * vdd[-1])[0]
     window = (time >= t_event) & (time <= time[end[0]])
     if not np.any(window):
