@@ -7,6 +7,7 @@ a VREF that never leaves the band after the event gives 0. On the 1 ms ramp it a
 the largest error while the supply still rises (ramp1m_err_mv).
 
     python3 -m micvref.settle            # in $SIGNOFF_DIR after benches/wakeup.sp
+    python3 -m micvref.settle wound      # after benches/wound.sp: t_wound_us from its start
 """
 
 from __future__ import annotations
@@ -24,6 +25,7 @@ VDD_MIN = 1.62       # the ramps are timed from VDD crossing this
 PD_FALL_S = 10e-6    # PD falls at 10 us in the pd run
 AFTER_S = 300e-6     # the run must reach this long after the event
 RUNS = {"t_pd_us": "wake_pd", "t_ramp1u_us": "wake_ramp1u", "t_ramp1m_us": "wake_ramp1m"}
+EVENT_S = {"wake_pd": PD_FALL_S, "wound": 0.0}   # the others: VDD crossing 1.62 V
 RAMP_END = 0.999     # the ramp has ended when VDD is within 0.1 % of its final value
 
 
@@ -93,14 +95,14 @@ def ramp_error(time: np.ndarray, vref: np.ndarray, vdd: np.ndarray, t_event: flo
     return float(np.max(np.abs(vref[window] - vref[-1])))
 
 
-def figures() -> dict:
+def figures(runs: dict = RUNS) -> dict:
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     out = {}
-    for figure, name in RUNS.items():
+    for figure, name in runs.items():
         data = read_run(folder / name)
         check_on_end(data, name)
         time, vref, vdd = data[:, 0], data[:, 1], data[:, 2]
-        t_event = PD_FALL_S if name == "wake_pd" else vdd_crossing(time, vdd)
+        t_event = EVENT_S[name] if name in EVENT_S else vdd_crossing(time, vdd)
         out[figure] = settle_time(time, vref, t_event) * 1e6
         out[figure.replace("t_", "vfinal_").replace("_us", "_mv")] = vref[-1] * 1e3
         if name == "wake_ramp1m":
@@ -108,7 +110,13 @@ def figures() -> dict:
     return out
 
 
-def main() -> int:
+def main(argv: list[str] = sys.argv[1:]) -> int:
+    if argv == ["wound"]:
+        return report(lambda: figures({"t_wound_us": "wound"}), (SettleError, ValueError, OSError),
+                      "wound start")
+    if argv:
+        print(f"error: unknown run {' '.join(argv)}", file=sys.stderr)
+        return 2
     return report(figures, (SettleError, ValueError, OSError), "wake-up")
 
 

@@ -123,3 +123,46 @@ block benches `blk_*`, or the whole circuit's benches).
     Fix: pull-downs on MP6's and MP7's drains: 0.08 nA.
 35. **Kit limits**: pfet_01v8 W 0.42 at L 20 gives NaN in the ss models; no model above
     L 20.2 um.
+
+## Corners, mismatch and review repairs
+
+36. **The "second DC solutions" were not equilibria.** A `dc` sweep of VDD at ss -35 C
+    (whole circuit, code 32) is continuous, with no second branch. The states found before
+    were where ngspice's default 10 us transient fallback stopped, mid start-up. What
+    fails is convergence: at ss_cold (kit compatibility mode hsa), Newton from scratch,
+    dynamic and true gmin stepping and source stepping all fail, also with nodesets on GP,
+    GN, VREF, EA and NT (start deck at ss_cold, one mismatch sample, run by hand). Newton
+    converges from the whole node set of a converged point, which is what the tc sweep
+    uses now. Two fallbacks were tried as the global method and dropped:
+    `optran 1 1 0 50n 300u 10u` left every op after the first at zero sources (a VREF of
+    2e-25 V), and `optran 1 1 0 50n 300u 0` (a 0 s supply step) ended once with the core
+    off (`start` at ss_cold, 20 samples: samples 3, 8 and 12; the unsampled run was still
+    in its transient op after 26 minutes). So every whole-circuit op is still a 300 us
+    transient from power-up with a 10 us supply ramp (`optran 0 0 0 50n 300u 10u`). The
+    tc sweep keeps its own Newton-first method with a transient fallback, and redoes a
+    point by a 400 us transient if it is not on (`points_by_transient`: 0 at tt and
+    in all 10 tt samples; `signoff sim signoff/micvref.toml tc --corner tt`).
+37. **A slow start from the state a 0 s supply step can leave.** The op that ended off
+    (ss_cold, sample 3) had GP at VDD, OP1's X near VSS (its output driver full on), GN at
+    0.30 V (OP2 railed) and MP1's cascode source kicked to -0.8 V. From that state (`tran
+    uic`) VREF reached its band after 132 us; a 1 ns supply step of the same sample wakes in
+    26-33 us, so the state needs the 0 s step. With the top's nets of that state as `.ic`
+    (bench `wound`, nominal ss_cold): 130 us. Cause: the starter pulls 8 uA out of GP, but
+    GP can only fall as fast as OP1's X rises through the 10 pF Miller capacitor, about
+    14 mV/us with OP1's first-stage current at ss_cold.
+38. **IREF cascodes with 11 mV beyond Vdsat** at ff_hot with IREF at VDD - 0.5 V (bench
+    `iref`). Cause: IREF's sources sat on the shared cascode gate VC, 0.35-0.39 V below
+    VDD; in 0.5 V a source with Vdsat 0.20 V and its cascode had 0.22 V to share. Fix: MC6
+    and MC7 on their own gates VCP, VCN from replicas over R4 (sources at V0 = 0.27-0.31 V
+    below VDD, V0 = VREF R4 / (10 R3)) and 4x wider: at least 110 mV at every corner
+    (`iref` at tt 128.7, ss_cold 118.8, ff_hot 110.2 mV) for 0.97 uA (`idd` at tt 27.74 uA).
+    IREF's output resistance at tt fell from 522 to 257 MOhm (`blk_mirror`).
+39. **The iref bench printed no compliance figure**: the second op starts a new plot, and
+    the current of the first was gone. Fix: it is kept in a variable between the two.
+40. **The wakeup bench took 8 minutes at ff_hot**, 7 of them in the first 3 us of the 1 ms
+    ramp (VDD 0-6 mV): 0.1 ns steps and 26 Newton iterations a point. Cause: the fixture
+    held IREF at 0.7 V while VDD was 0, forward-biasing MC6's and MC7's drains into their
+    well (0.37 mA at 125 C). Fix: on the ramp runs IREF's termination rises with VDD up to
+    0.7 V. ff_hot: 2 min 4 s, figures within 0.16 us (`signoff sim signoff/micvref.toml
+    wakeup --corner ff_hot`). The IREF pin conducts into VDD whenever it is held above an
+    unpowered VDD, as any PMOS source output does: a datasheet condition.
