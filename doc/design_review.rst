@@ -1,27 +1,210 @@
-# micvref review table
+micvref review table
+====================
 
-The findings of the design review of the architecture (DR1-DR8) and the cases of the second
-review of the plan (issue 4), each with the test or run that shows it handled and its status.
-"Step" is the plan's order of work (architecture, Order of work): 1 whole circuit, 2 corners,
-mismatch and the drawn core, 3 model, trim procedure, datasheet. Figures are from
-`signoff run signoff/micvref.toml` on the schematic (README, Results, names the run).
+Every finding of the design reviews, with its severity, what the design does about it, and
+the test or run that covers it. Rows and benches are those of ``signoff/micvref.toml``;
+figures name their run. Severity: *high* would have broken a row of the specification or
+made the part fail in use; *medium* would have cost margin or hidden a fault; *low* is
+wording or structure.
 
-## Design review DR1-DR8
+Design review of the architecture
+---------------------------------
 
-| ID | Finding | What the design does | Test or run | Status |
-|---|---|---|---|---|
-| DR1 | tap tree off at ss_cold; RC on one input of OP1 | 126 nfet_01v8_lvt switches (W 6, L 0.15); an always-on replica chain of six equal switches from EA to OP1's other input (core) | row `tap_tree_resistance` (bench `blk_core`, largest over the 64 codes at ss_cold, limit 30 kOhm); rows `pm_ptat_loop` (bench `loop`, codes 0, 32 and 63, every corner at -40, 27 and 125 C) | run in step 1; the margin on the extracted core is step 2 |
-| DR2 | OP1's first stage collapses at ss_cold with a pfet_01v8 diode load | folded first stage: the pair's drains sit 0.35-0.45 V below VDD | row `op1_pair_headroom` (bench `vref`: the smaller Vds of the pair, every corner, limit 150 mV); `blk_op1` prints Vds - Vdsat of the pair and the DC gain; pfet_01v8_lvt is in `make tables` | done in step 1 |
-| DR3 | trim window short on the upper side | graded window: eight sections of 7-9 unit strings, each with its own shunt, and a fixed part (core) | bench `trim` prints `sum_up_mv`, `sum_dn_mv` and `vref32_mv` at every corner besides the locked step and range rows | done in step 1 (on the schematic); under mismatch, step 2 |
-| DR4 | NTAT loop two-stage with no compensation | OP2 is compensated by 10.1 pF from NT to its output cascode's source (indirect), not by a capacitor from GN to NT: issue 4 case 2 showed that a GN-to-NT capacitor large enough puts C dVDD/dt into NT on the 1 ms ramp. NT stays a pin of op2 | rows `pm_ntat_loop` (bench `loop`), `wakeup_*`, `ramp_supply_error` | done in step 1 |
-| DR5 | NB taken from GP feeds back round OP1's output | OP1's output sink is mirrored from IBN, an NTAT copy (mirror MPN), not from NB; not from the trickle either, which moves with VDD (design notes, 1 ms ramp). OP1's first stage runs from NBT (the trickle) | rows `pm_ptat_loop` at every corner and temperature; bench `vref` prints `ibn_mv`, `nb_mv`, `nbt_mv` (the sink's bias source) | done in step 1 |
-| DR6 | the loop bench cannot break GP or GN; OP1 cannot be benched alone | the top has a 0 V series source and a 0 A shunt source at each op-amp output; the core exposes G1A and G1B | bench `loop` drives the probes (Tian's method, `micvref/loopgain.py`, its tests in `tests/test_loopgain.py`); the model's OP1 offset bench | loop bench done in step 1; the offset bench is step 3 (pending `model`) |
-| DR7 | 3-sigma residual target below what the budget allows | model target at most 1.0 % with its terms listed | the model bench (`model.residual_3sigma_pct`) | step 3 (pending `model`) |
-| DR8 | Vbe curvature budgeted too low | R3/R2 set for a zero TC near 42 C | `blk_core` with ideal op-amps: zero TC at 42.4 C, box 22.7 ppm/C at tt; bench `tc` at every corner (row `tc_trimmed`); the model's curvature term | tc bench done in step 1 (schematic); extracted core step 2; model step 3 |
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 30 30 7
 
-## Second review of the plan (issue 4)
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR1
+     - The tap tree is off at ss_cold, and an RC on one input of OP1 only adds a pole and a
+       right-half-plane zero to the PTAT loop.
+     - high
+     - 126 nfet_01v8_lvt switches (W 6, L 0.15); an always-on replica chain of six equal
+       switches from EA to OP1's other input.
+     - Row ``tap_tree_resistance`` (``blk_core``, largest over the 64 codes at ss_cold, at
+       most 30 kOhm); rows ``pm_ptat_loop`` (``loop``, codes 0, 32, 63, every corner at
+       -40, 27 and 125 C).
+     - met on the schematic; the extracted core is still to be drawn
+   * - DR2
+     - OP1's first stage collapses at ss_cold with a pfet_01v8 diode load.
+     - high
+     - Folded first stage: the pair's drains sit 0.35-0.45 V below VDD.
+     - Row ``op1_pair_headroom`` (``vref``, every corner, at least 150 mV); ``blk_op1``
+       prints the pair's Vds - Vdsat and the DC gain.
+     - met
+   * - DR3
+     - The trim window is short on the upper side.
+     - high
+     - A graded window: eight sections of 7-9 unit strings, each with its own shunt, and a
+       fixed part.
+     - ``trim`` prints ``sum_up_mv``, ``sum_dn_mv``, ``vref32_mv`` besides the locked step
+       and range rows; row ``tc_trimmed_mismatch`` trims ten mismatch samples (codes 24 to
+       36 used).
+     - met
+   * - DR4
+     - The NTAT loop is a two-stage loop with no compensation.
+     - high
+     - 10.1 pF from NT to OP2's output cascode source (two VSS-referenced nodes), not from
+       GN to NT, which would put C dVDD/dt into R2 on the 1 ms ramp.
+     - Rows ``pm_ntat_loop``, ``wakeup_*``, ``ramp_supply_error``.
+     - met
+   * - DR5
+     - NB taken from GP feeds back round OP1's output.
+     - high
+     - OP1's output sink is mirrored from IBN, an NTAT copy, and its first stage runs from
+       NBT (the trickle).
+     - Rows ``pm_ptat_loop`` at every corner and temperature; ``vref`` prints ``ibn_mv``,
+       ``nb_mv``, ``nbt_mv``.
+     - met
+   * - DR6
+     - The loop bench cannot break GP or GN in place; OP1 cannot be benched alone.
+     - medium
+     - A 0 V series source and a 0 A shunt source at each op-amp output in the top; the core
+       exposes G1A and G1B.
+     - ``loop`` (Tian's method, ``micvref/loopgain.py``, ``tests/test_loopgain.py``); the
+       model's OP1 offset bench.
+     - loop bench done; the offset bench is pending (``op1-offset-bench``)
+   * - DR7
+     - The 3-sigma residual target was below what the budget allows.
+     - medium
+     - Model target at most 1.0 % with its terms listed.
+     - The model bench (``model.residual_3sigma_pct``).
+     - pending (``error-and-noise-model``)
+   * - DR8
+     - Vbe curvature budgeted too low.
+     - medium
+     - R3/R2 set for a zero TC near 42 C.
+     - ``blk_core`` with ideal op-amps: zero TC at 42.4 C; row ``tc_trimmed`` at every
+       corner; row ``tc_trimmed_mismatch``.
+     - met on the schematic; the model's curvature term is pending
 
-| Case | Finding (in brief) | What was done | Test or row | Status |
-|---|---|---|---|---|
-| 1 | the trim procedure gives a code for a reading that no code can correct (a defective part, a reading in mV, an open probe) | `micvref/trim.py` refuses, with no code printed and a non-zero exit, a reading that is missing, not a number, not finite, not positive, or whose best code still predicts more than one local step from 1.000 V | `tests/test_trim.py` (987.1, 0, -0.5, 0.920, 1.080; the command line prints nothing on stdout); fault `trim_accepts_uncorrectable` in `signoff/micvref.toml` removes the refusal in a copy and the test must fail | fixed |
-| 2 | the NTAT Miller capacitor from GN to NT turns the 1 ms ramp into a VREF error that the DC PSRR budget omits | OP2's compensation capacitor joins two VSS-referenced nodes (NT and its output cascode's source), so a ramp puts no current into NT (`blk_op2`: 0.03 mV); OP1's capacitor joins two VDD-referenced nodes, and its output-stage current no longer moves with VDD | row `ramp_supply_error` (bench `wakeup`: largest VREF error while VDD still rises after 1.62 V, limit 0.5 mV, every corner); rows `wakeup_ramp_1ms` | fixed |
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 30 30 7
+
+   * - Case
+     - Finding
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - The trim procedure gave a code for a reading that no code can correct (a defective
+       part, a reading typed in millivolts, an open probe).
+     - high
+     - ``micvref/trim.py`` refuses, with no code printed and a non-zero exit, a reading that
+       is missing, not a number, not finite, not positive, or whose best code still
+       predicts more than one local step from 1.000 V.
+     - ``tests/test_trim.py``; fault ``trim_accepts_uncorrectable`` removes the refusal in
+       a copy, and the test must fail.
+     - fixed
+   * - 2
+     - A Miller capacitor from GN to NT turns the 1 ms ramp into a VREF error that the DC
+       supply rejection omits.
+     - high
+     - OP2's capacitor joins two VSS-referenced nodes; OP1's joins two VDD-referenced nodes
+       and its output sink no longer moves with VDD.
+     - Row ``ramp_supply_error`` (``wakeup``: largest VREF error while VDD still rises
+       after 1.62 V, at most 0.5 mV, every corner).
+     - fixed
+
+Review of the first cut as built
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 30 30 7
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - OP1 winds up in a supply dip: GP pinned at VSS, X integrates, VREF overshoots on
+       recovery.
+     - medium
+     - See R8.
+     - Row ``wakeup_supply_dip``.
+     - see R8
+   * - S2
+     - The starter may be blind to a half-started core above 100 C.
+     - medium
+     - None needed: the start bench starts at tt and ss at 105 C (crossings in the design
+       notes).
+     - Row ``starter`` at -40, 27 and 125 C; row ``start_mismatch``.
+     - holds
+   * - S3
+     - The starter's strength sits between two failures at the temperature crossings.
+     - medium
+     - None needed: x44 between the x32 that was slow and the x64 that relaxed.
+     - Crossings ss 125 C and ff -40 C (design notes).
+     - holds
+   * - R1
+     - The review table was not where the specification puts it.
+     - low
+     - This table; one documentation folder, ``doc/``.
+     - This file; README, Files.
+     - fixed
+   * - R2
+     - Files named the work's history (the filing of a case, the people) instead of the
+       case itself.
+     - low
+     - Cell headers, the configuration and the notes describe the circuit and the case.
+     - ``tests/test_wording.py`` searches every committed text file.
+     - fixed
+   * - R3
+     - The generated core netlist did not sit beside its generator, and the README called
+       every cell hand-written.
+     - low
+     - ``blocks/core_gen.py`` beside ``blocks/core.spice``, whose first line says it is
+       generated and by what; README, Files.
+     - ``tests/test_core_gen.py``: the committed core is the generator's output.
+     - fixed
+   * - R4
+     - OP1's port NB was unused.
+     - low
+     - Port and wiring removed.
+     - ``blk_op1`` at tt (phase margin 84.6 deg, wake-up 16.3 us); every whole-circuit
+       bench includes the top.
+     - fixed
+   * - R5
+     - The tc bench's docstring said 1 C steps; the sweep steps 5 C.
+     - low
+     - The docstring says 5 C and why it suffices: the ends are on the grid and the
+       curvature hides at most 3 uV of the peak between points.
+     - Read against ``T_STEP`` in ``micvref/tcbench.py``.
+     - fixed
+   * - R6
+     - A plain op found a second DC solution; every op was taken by a 300 us transient.
+     - high
+     - No second equilibrium exists (a dc sweep of VDD at ss -35 C is continuous); the
+       states were where ngspice's transient fallback stopped. Newton and its stepping
+       methods do not converge from scratch at ss_cold, so the ops stay a transient from
+       power-up; the tc sweep takes Newton from the reading's nodes (design notes 36, 37).
+     - Row ``wound_start`` (bench ``wound``: from the state a transient op ended in, to
+       VREF in its band).
+     - see pending
+   * - R7
+     - CI took 34 minutes, 20 of them one ngspice run: the wakeup bench's 1 ms ramp at
+       ff_hot.
+     - medium
+     - IREF's termination rises with VDD on the ramps (design notes 40).
+     - The CI run named in the README.
+     - see README
+   * - R8
+     - Supply dips and short power-down pulses were not benched.
+     - medium
+     - See design notes.
+     - Row ``wakeup_supply_dip`` (bench ``dip``: VDD to 1.3 V for 200 us, back in 1 us,
+       at most 50 us at every corner).
+     - see pending
