@@ -17,8 +17,8 @@ hide at most 3 uV of its peak between two 5 C points: under 0.02 ppm/C of the bo
 
 The reading takes the configuration's operating point (a transient from power-up). Each
 temperature of the sweep is its own op (option temp, op) by Newton from nodesets of the
-checked reading, then gmin stepping; a point that still is not on is taken instead from
-the end of a 400 us transient, and the bench prints how many (points_by_transient).
+checked reading, then gmin stepping; a point whose op fails or is not on is taken instead
+from the end of a 400 us transient, and the bench prints how many (points_by_transient).
 """
 
 from __future__ import annotations
@@ -66,9 +66,10 @@ def deck(code: int, temps: list[float], nodesets: list[str] = (), settle: bool =
     lines += [f".nodeset {n}" for n in nodesets]
     lines += [".control", "set num_threads=1", f"alter vcode dc = {code}"]
     if nodesets:
-        # no supply ramp in the fallback: after a ramped transient op, ngspice 45 solved later
-        # ops of the run with every source at zero
-        lines += ["optran 1 1 0 50n 300u 0"]
+        # Newton, then gmin stepping; the 2 ns "transient op" that ngspice falls back to then
+        # leaves the core off, which marks the point for a redo. A longer fallback could end
+        # half started, or stop the run with "timestep too small" (ss_cold).
+        lines += ["optran 1 1 0 1n 2n 0"]
     lines += ["foreach t " + " ".join(f"{t:g}" for t in temps), "  option temp=$t"]
     if settle:
         lines += ["  tran 100n 400u 0 200n", "  let n = length(v(vref)) - 1",
@@ -78,26 +79,31 @@ def deck(code: int, temps: list[float], nodesets: list[str] = (), settle: bool =
                   "  let e5 = i(v.xdut.vinj)[n] + i(v.xdut.vinje)[n]",
                   '  echo "tcp $t $&e0 $&e1 $&e2 $&e3 $&e4 $&e5"', "end"]
     else:
-        lines += ["  op", "  let op1_in = abs(v(xdut.g1b) - v(xdut.g1a))",
-                  "  let op2_in = abs(v(xdut.nt) - v(xdut.ea))",
-                  "  let inj = i(v.xdut.vinj) + i(v.xdut.vinje)",
-                  '  echo "tcp $t $&v(vref) $&i(viref) $&i(v.xdut.vcore) $&op1_in $&op2_in $&inj"',
+        lines += ["  op", "  let tcp_op1 = abs(v(xdut.g1b) - v(xdut.g1a))",
+                  "  let tcp_op2 = abs(v(xdut.nt) - v(xdut.ea))",
+                  "  let tcp_inj = i(v.xdut.vinj) + i(v.xdut.vinje)",
+                  '  echo "tcp $t $&v(vref) $&i(viref) $&i(v.xdut.vcore) $&tcp_op1 $&tcp_op2 $&tcp_inj"',
                   "end", "set wr_vecnames", "option numdgt=12", "wrdata op.dat all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder: Path, name: str, text: str, points: int) -> np.ndarray:
+def simulate(folder: Path, name: str, text: str, points: int, op_may_fail: bool = False) -> np.ndarray:
+    """The deck's 'tcp' lines as a table. With op_may_fail, a point whose op failed (its line
+    holds the temperature alone) comes back as NaN, and ngspice's errors of that op are let
+    pass; any other missing or unreadable line is an error."""
     (folder / f"{name}.sp").write_text(text)
     res = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
                          text=True, timeout=3600)
     log = res.stdout + res.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = ERROR.search(log)
+    bad = None if op_may_fail else ERROR.search(log)
     if res.returncode != 0 or bad:
         why = bad.group(0).strip() if bad else f"exit code {res.returncode}"
         raise BenchError(f"ngspice failed in {name}: {why}; see {folder / (name + '.log')}")
     rows = [line.split()[1:] for line in log.splitlines() if line.startswith("tcp ")]
+    if op_may_fail:
+        rows = [row + ["nan"] * 6 if len(row) == 1 else row for row in rows]
     try:
         table = np.array(rows, dtype=float)
     except ValueError:
@@ -113,13 +119,14 @@ def nodesets_from(path: Path) -> list[str]:
         raise BenchError(f"{path.name} is missing: the reading run wrote no operating point")
     names, values = [line.split() for line in path.read_text().splitlines()[:2]]
     return [f"v({n})={v}" for n, v in zip(names, values)
-            if "#" not in n and "(" not in n and not n.startswith(("m.", "@"))]
+            if "#" not in n and "(" not in n and not n.startswith(("m.", "@", "tcp_"))]
 
 
 def off_points(table: np.ndarray) -> np.ndarray:
-    """Points without the core on, both loops closed and the starter released."""
+    """Points whose op failed (NaN), or without the core on, both loops closed and the
+    starter released."""
     _, vref, _, ip, op1_in, op2_in, inj = table.T
-    return (ip < 1e-6) | (vref < 0.85) | (op1_in > 2e-3) | (op2_in > 5e-3) | (inj > 0.05 * ip)
+    return np.isnan(table).any(axis=1) | (ip < 1e-6) | (vref < 0.85) | (op1_in > 2e-3) | (op2_in > 5e-3) | (inj > 0.05 * ip)
 
 
 def check_on(table: np.ndarray, what: str) -> None:
@@ -146,7 +153,7 @@ def run() -> dict:
     code = trim.pick_code(reading, ladder)
     nodesets = nodesets_from(folder / "op.dat")
     temps = sorted(set(np.arange(T_LO, T_HI + 1, T_STEP).tolist()) | {T_TRIM})
-    sweep = simulate(folder, "tc_sweep", deck(code, temps, nodesets), len(temps))
+    sweep = simulate(folder, "tc_sweep", deck(code, temps, nodesets), len(temps), op_may_fail=True)
     redo = [t for t, bad in zip(temps, off_points(sweep)) if bad]
     if redo:
         settled = simulate(folder, "tc_settle", deck(code, redo, settle=True), len(redo))
