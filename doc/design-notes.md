@@ -149,7 +149,11 @@ block benches `blk_*`, or the whole circuit's benches).
     26-33 us, so the state needs the 0 s step. With the top's nets of that state as `.ic`
     (bench `wound`, nominal ss_cold): 130 us. Cause: the starter pulls 8 uA out of GP, but
     GP can only fall as fast as OP1's X rises through the 10 pF Miller capacitor, about
-    14 mV/us with OP1's first-stage current at ss_cold.
+    14 mV/us with OP1's first-stage current at ss_cold. Fix: the starter also sources a
+    copy of its EA injection into X (four copies, about 5 uA at full injection), which
+    turns OP1's driver off while the starter pulls GP: `wound` 47.4 us at ss_cold, 39.5 at
+    tt, 39.7 at ff_hot (one copy: 62.3 us at ss_cold). Their leakage into X moves VREF by
+    +0.16 mV at ff_hot and +0.02 mV at tt (`vref`).
 38. **IREF cascodes with 11 mV beyond Vdsat** at ff_hot with IREF at VDD - 0.5 V (bench
     `iref`). Cause: IREF's sources sat on the shared cascode gate VC, 0.35-0.39 V below
     VDD; in 0.5 V a source with Vdsat 0.20 V and its cascode had 0.22 V to share. Fix: MC6
