@@ -74,7 +74,7 @@ trimmed VREF and IREF against temperature at each corner (bench `tc`), the trim 
 | PD | in | CMOS, static | 1: every current off, VREF pulled to VSS, IREF off |
 | TRIM0..TRIM5 | in | CMOS, static | code 0-63 (TRIM0 the LSB); a higher code gives a higher VREF; 32 is the default |
 | VREF | out | 1.000 V trimmed | up to 10 pF, no DC load; output resistance is R3 |
-| IREF | out | 5 uA sourced | into a node at 0.2 V to VDD - 0.5 V |
+| IREF | out | 5 uA sourced | into a node at 0.2 V to VDD - 0.5 V; not above VDD (its PMOS source conducts into an unpowered VDD) |
 
 ## Use
 
