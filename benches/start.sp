@@ -13,8 +13,7 @@ vpd PD 0 0
 set num_threads=1
 save v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1a) v(xdut.g1b) v(xdut.nt) v(xdut.ea) i(v.xdut.vinj) i(v.xdut.vinje)
 set started = 1
-op
-let vddc = v(vdd)
+let vddc = @vdd[dc]
 set vddc = "$&vddc"
 foreach code 0 32
   alter vcode dc = $code
