@@ -27,11 +27,13 @@ xmir VDD VSS PD PDB GP GN VC EAM EB NT VREF IREF IB IBN mirror
 vcore EAM EA 0
 
 * Starter, trickle, NB, NBT and VC generation, PD inverter.
-xst VDD VSS PD PDB VREF NB NBT VC IB INJ INJE starter
+xst VDD VSS PD PDB VREF NB NBT VC IB INJ INJE INJN starter
 * ammeters: starter injection, the current it sinks from GP (i(vinj) > 0 while it pulls)
 * and the current it sources into EA (i(vinje) > 0 while it pushes)
 vinj GP INJ 0
 vinje INJE EA 0
+* and the current it sinks from GN (an eighth of i(vinj))
+vinjn GN INJN 0
 
 * ESTIMATE: wire loads of the nets between cells, until the layout is extracted.
 cw_gp   GP  VSS 40f

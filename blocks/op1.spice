@@ -13,15 +13,21 @@
 * the phase margin.
 * The kit's bins end at L = 20 um: longer devices are series stacks of L = 20 instances;
 * ratioed devices are separate equal units (equal W keeps one bin).
-* Currents at tt (Iu = 0.125 uA): VBP reference 4 Iu, tail feed 1 Iu, folding sources
-* 2 x 5 Iu, output stage 1.5 uA: 3.4 uA from VDD with the pair.
+* Currents at tt (Iu = 0.125 uA): VBP reference 8 Iu, tail feed 1 Iu, folding sources
+* 2 x 5 Iu, output stage 1.5 uA: 3.9 uA from VDD with the pair.
 .subckt op1 VDD VSS NBT IBN PDB D1A D1B S1 OUT
 
 * ---- PMOS reference VBP from NBT
-* two copies of the NBT diode (W2 L4 each): 0.5 uA into the VBP diode
+* four copies of the NBT diode (W2 L4 each): 1.0 uA into the VBP diode
+* VBP carries about 9 pF of gates and starts near VDD (1 us ramp) or at 1.08 V (PD at
+* ss_cold); with 0.5 uA into 4 units it reached its level 13-20 us after the event and OP1
+* stayed unbiased that long (1 us ramp at ss_cold: 40.8 us). 1.0 uA into 8 units keeps Iu
+* and halves that (32 us with the diode alone).
 xmbn1   VBP   NBT VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbn2   VBP   NBT VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* VBP diode: 4 units; a unit is a stack of two pfet_01v8 W1.85 L20 (W1.85 L40),
+xmbn3   VBP   NBT VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbn4   VBP   NBT VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VBP diode: 8 units; a unit is a stack of two pfet_01v8 W1.85 L20 (W1.85 L40),
 * gm/ID about 7 at Iu = 0.125 uA; Vsg 1.29 V tt, 1.37 V ss_cold (VBP 0.25 V keeps
 * xmbn saturated), 1.16 V ff_hot
 xmbp1a  nbp1  VBP VDD   VDD sky130_fd_pr__pfet_01v8 w=1.85 l=20 ad=0.536 as=0.536 pd=4.28 ps=4.28
@@ -32,6 +38,14 @@ xmbp3a  nbp3  VBP VDD   VDD sky130_fd_pr__pfet_01v8 w=1.85 l=20 ad=0.536 as=0.53
 xmbp3b  VBP   VBP nbp3  VDD sky130_fd_pr__pfet_01v8 w=1.85 l=20 ad=0.536 as=0.536 pd=4.28 ps=4.28
 xmbp4a  nbp4  VBP VDD   VDD sky130_fd_pr__pfet_01v8 w=1.85 l=20 ad=0.536 as=0.536 pd=4.28 ps=4.28
 xmbp4b  VBP   VBP nbp4  VDD sky130_fd_pr__pfet_01v8 w=1.85 l=20 ad=0.536 as=0.536 pd=4.28 ps=4.28
+xmbp5a  nbp5  VBP VDD   VDD sky130_fd_pr__pfet_01v8 w=1.85 l=20 ad=0.536 as=0.536 pd=4.28 ps=4.28
+xmbp5b  VBP   VBP nbp5  VDD sky130_fd_pr__pfet_01v8 w=1.85 l=20 ad=0.536 as=0.536 pd=4.28 ps=4.28
+xmbp6a  nbp6  VBP VDD   VDD sky130_fd_pr__pfet_01v8 w=1.85 l=20 ad=0.536 as=0.536 pd=4.28 ps=4.28
+xmbp6b  VBP   VBP nbp6  VDD sky130_fd_pr__pfet_01v8 w=1.85 l=20 ad=0.536 as=0.536 pd=4.28 ps=4.28
+xmbp7a  nbp7  VBP VDD   VDD sky130_fd_pr__pfet_01v8 w=1.85 l=20 ad=0.536 as=0.536 pd=4.28 ps=4.28
+xmbp7b  VBP   VBP nbp7  VDD sky130_fd_pr__pfet_01v8 w=1.85 l=20 ad=0.536 as=0.536 pd=4.28 ps=4.28
+xmbp8a  nbp8  VBP VDD   VDD sky130_fd_pr__pfet_01v8 w=1.85 l=20 ad=0.536 as=0.536 pd=4.28 ps=4.28
+xmbp8b  VBP   VBP nbp8  VDD sky130_fd_pr__pfet_01v8 w=1.85 l=20 ad=0.536 as=0.536 pd=4.28 ps=4.28
 
 * ---- tail: 1 unit (Iu) into an nfet diode W4 L4, tail 8 x W4 L4 = 8 Iu = 1.0 uA
 * at 0.125 uA/square (gm/ID about 24, Vdsat about 60 mV): saturated at ff_hot, where
