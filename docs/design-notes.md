@@ -132,3 +132,55 @@ block benches `blk_*`, or the whole circuit's benches).
     Fix: pull-downs on MP6's and MP7's drains: 0.08 nA.
 35. **Kit limits**: pfet_01v8 W 0.42 at L 20 gives NaN in the ss models; no model above
     L 20.2 um.
+
+### Supply dip and wake-up margin
+
+Scratch runs below are the benches' decks cut to one transient or one code, run with
+ngspice on the sign-off run folder's models and start-up file; the bench figures name
+their `signoff sim` command.
+
+36. **VREF overshoots to 1.45 V after a supply dip at ss_cold** (`signoff sim
+    signoff/micvref.toml dip --corner ss_cold`: VDD 1.62 -> 1.3 V for 200 us, back in 1 us;
+    recovery 26.7 us, limit 50; `dip_overshoot_mv` 456). Cause: at 1.3 V the mirror's
+    cascodes lose their headroom (VC 0.38 V) and the core leaves regulation: OP1 sees the
+    tap below EA and pulls GP to VSS, while its own VBP reference starves (Iu about 1/9,
+    VBP's sink in triode). VREF drifts to 1.13-1.15 V during the dip. On the return GP
+    follows VDD only in part (0.01 -> 0.29 V against 0.37 V settled), the mirror runs at
+    3x for 3 us while OP1's first stage, its VBP still 0.1 V high, moves X at 7.5 mV/us.
+    Not the windup of X that was suspected: a pfet driver 2x or 4x wider changed nothing
+    (X was not at its floor). Tried, with ideal elements: a clamp holding GP's Vsg within
+    21 mV of its settled value: 133 mV of overshoot but 34.6 us (X then winds up the other
+    way); an upper clamp on X at VDD - 1.12 V: 0.9 mV and 9.5 us, but at that level it
+    already draws nA from X in operation (VREF -5.5 mV), and a real one needs a replica of
+    the driver's Vsg at each corner and a PD switch. Not done: below 1.62 V the part is
+    out of its range and the recovery meets its row; the overshoot is a datasheet figure.
+    After 37: `dip` 26.1 us and 457 mV at ss_cold, 13.6 us and 19 mV at tt, 11.5 us and
+    37 mV at ff_hot.
+37. **Wake-up from PD release 36.1 us and from the 1 us ramp 40.8 us at ss_cold** (`wakeup
+    --corner ss_cold`; target 30). Both end on a -1 to -3.6 mV tail of the PTAT loop
+    (OP1 input -0.2 to -1.7 mV, decaying with 3-4 us: the loop's crossover is 55-59 kHz at
+    ss_cold against 223 kHz at ff -40 C, both set by the trickle-biased first stage). The
+    tail is what is left of three start-up faults, not a linear ring (82 deg there):
+    (a) the starter releases when VREF reaches its pnp's Vbe (0.75 V at ss_cold), but with
+    GN still at VDD VREF holds only the PTAT half, so I_P overshot to 3.2 uA (2.2x) and OP1,
+    fighting the pull, wound X down to 0.38 V (0.47 V settled): the PTAT current then fell
+    to 1.19 uA for 5 us after release; (b) OP2 slewed GN down from VDD only after that; (c)
+    OP1's VBP (about 9 pF, 0.5 uA) reached its level 13-20 us after the event, so OP1 was
+    unbiased for most of the start. A faster OP1 (output stage 2x, Cc 7.4 pF: PD 33.7 us) cost
+    phase margin at ff -40 C (65 -> 50 deg; with Cc 5.2 pF 42 deg), and an X pull-up or
+    clamp during the injection made the release overshoot worse (530 mV). Fix: the starter
+    also pulls GN with an eighth of its GP pull (x11 and x22 pulled NT to 1.45 V), and VBP
+    gets 1.0 uA into 8 diode units (same Iu, twice the slew). Scratch runs, PD release /
+    1 us ramp: ss_cold 36.1 / 40.8 -> 30.3 / 34.9 us, tt 23.9 / 28.0 -> 21.4 / 24.8 us,
+    ff_hot 19.9 / 19.6 -> 18.7 / 17.8 us; ss 125 C PD 39.4 -> 36.9 us, ff -40 C 18.6 -> 18.0 us;
+    both loops' margins unchanged (same Iu, the pull is off once released). The bench:
+    `wakeup --corner ss_cold` 30.3 / 34.9 us, 1 ms ramp 0 us. What is left at
+    ss_cold is the NTAT loop's approach (NT rises through OP2's 10.1 pF and R2, 3 us) and
+    the PTAT tail above.
+38. **The loop bench did not finish at ss_cold -40 C** before the changes of 37 (`loop
+    --corner ss_cold`: ngspice still in its transient operating point at code 0 after 30
+    minutes; 27 C and 125 C ran). Newton and gmin stepping failed at that first operating
+    point, at code 0; a scratch copy starting at code 32 converged in seconds. With the
+    changes of 37 gmin stepping converges at every code and the bench runs at every corner
+    and temperature (`loop --corner tt,ff_hot,ss_cold`, 9 of 9); why the start-up changes
+    help the operating point is not established, so the deck may meet it again.
