@@ -94,9 +94,9 @@ xpie INJE PI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 * GN pull (INJN): with GN left at VDD the NTAT current and its half of VREF are missing
 * while the starter works, so VREF reached the release level only with I_P at about twice
 * its final value (3.2 uA at ss_cold), and OP2 then slewed GN down from VDD after release.
-* MINJN = MINJ / 8 (W 2.75 u, L 1 u, about 1.8 uA at tt) starts the NTAT current with the
+* MINJN, W 2.75 u, L 1 u (an eighth of MINJ), starts the NTAT current with the
 * PTAT one and fades with it: PD release at ss_cold 36 -> 30 us (with OP1's faster VBP).
-* x16 and x11 pulled NT to 1.45 V and OP2 wound up. Off in PD (O at VSS); holds VDD, L 1 u.
+* x22 and x11 (of MD) pulled NT to 1.45 V and OP2 wound up. Off in PD (O at VSS); holds VDD, L 1 u.
 xinjn INJN O VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
 * PD: O to VSS, d2 to VDD (P3 off), NB and NBT to VSS
 xpdo O PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
