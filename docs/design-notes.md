@@ -169,12 +169,13 @@ their `signoff sim` command.
     unbiased for most of the start. A faster OP1 (output stage 2x, Cc 7.4 pF: PD 33.7 us) cost
     phase margin at ff -40 C (65 -> 50 deg; with Cc 5.2 pF 42 deg), and an X pull-up or
     clamp during the injection made the release overshoot worse (530 mV). Fix: the starter
-    also pulls GN with an eighth of its GP pull (x11 and x22 pulled NT to 1.45 V), and VBP
+    also pulls GN with an eighth of its GP pull (a quarter or a half pulled NT to 1.45 V), and VBP
     gets 1.0 uA into 8 diode units (same Iu, twice the slew). Scratch runs, PD release /
     1 us ramp: ss_cold 36.1 / 40.8 -> 30.3 / 34.9 us, tt 23.9 / 28.0 -> 21.4 / 24.8 us,
     ff_hot 19.9 / 19.6 -> 18.7 / 17.8 us; ss 125 C PD 39.4 -> 36.9 us, ff -40 C 18.6 -> 18.0 us;
     both loops' margins unchanged (same Iu, the pull is off once released). The bench:
-    `wakeup --corner ss_cold` 30.3 / 34.9 us, 1 ms ramp 0 us. What is left at
+    `wakeup --corner ss_cold` 30.3 / 34.9 us, 1 ms ramp 0 us; `wakeup --corner tt,ff_hot`
+    21.4 / 24.8 us and 18.6 / 17.8 us, ramp error 0.29 and 0.41 mV. What is left at
     ss_cold is the NTAT loop's approach (NT rises through OP2's 10.1 pF and R2, 3 us) and
     the PTAT tail above.
 38. **The loop bench did not finish at ss_cold -40 C** before the changes of 37 (`loop
