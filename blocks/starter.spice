@@ -1,5 +1,5 @@
 * starter: PD inverter, trickle, NB and NBT diodes, VC, start-up detector.
-.subckt starter VDD VSS PD PDB VREF NB NBT VC IB INJ INJE INJN INJX
+.subckt starter VDD VSS PD PDB VREF NB NBT VC IB INJ INJE INJN
 
 * ---- PD inverter: PDB = not PD; both devices hold VDD off in one state or the other: L 0.5 u
 xinvp PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -91,14 +91,6 @@ xinj INJ O VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=1 ad=6.38 as=6.38 pd=44.58 ps=
 xinje PI O VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpid PI PI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpie INJE PI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* INJX: four copies into OP1's first-stage output X, which turn OP1's driver off while the
-* starter pulls GP. Without them GP falls only as fast as X rises through the 10 pF Miller
-* capacitor: 130 us at ss_cold from X wound to VSS (bench wound; one copy: 62 us). Their
-* leakage into X moves VREF by +0.16 mV at ff_hot.
-xpix_1 INJX PI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpix_2 INJX PI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpix_3 INJX PI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpix_4 INJX PI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * GN pull (INJN): with GN left at VDD the NTAT current and its half of VREF are missing
 * while the starter works, so VREF reached the release level only with I_P at about twice
 * its final value (3.2 uA at ss_cold), and OP2 then slewed GN down from VDD after release.

@@ -138,11 +138,13 @@ Review of the first cut as built
      - see R8
    * - S2
      - The starter may be blind to a half-started core above 100 C.
-     - medium
-     - None needed: the start bench starts at tt and ss at 105 C (crossings in the design
-       notes).
-     - Row ``starter`` at -40, 27 and 125 C; row ``start_mismatch``.
-     - holds
+     - high
+     - From power-up and PD release it starts (tt and ss at 105 C, every corner, 40
+       mismatch samples). From a state with the NTAT copy at its largest and the PTAT copy
+       off it is blind at every temperature: the NTAT half alone lifts VREF above the
+       starter's Vbe (design notes 37). A release on the PTAT current is the fix, not built.
+     - Rows ``starter``, ``start_mismatch``; row ``wound_start``.
+     - open (pending ``wound_start``)
    * - S3
      - The starter's strength sits between two failures at the temperature crossings.
      - medium
@@ -192,8 +194,8 @@ Review of the first cut as built
        methods do not converge from scratch at ss_cold, so the ops stay a transient from
        power-up; the tc sweep takes Newton from the reading's nodes (design notes 36, 37).
      - Row ``wound_start`` (bench ``wound``: from the state a transient op ended in, to
-       VREF in its band).
-     - see pending
+       VREF in its band): 126 us at ss_cold, unmet.
+     - open (pending ``wound_start``, ``plain-operating-point``)
    * - R7
      - CI took 34 minutes, 20 of them one ngspice run: the wakeup bench's 1 ms ramp at
        ff_hot.

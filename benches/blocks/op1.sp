@@ -53,7 +53,7 @@ inbn  vdd nbn dc 1.5u pwl(0 1.5u 10u 1.5u 10.1u 0 50u 0 50.1u 1.5u)
 vpdb  pdbb 0 dc {vdd} pwl(0 {vdd} 10u {vdd} 10.1u 0 50u 0 50.1u {vdd})
 
 * OP1 under test
-xop1 vdda 0 nbt nbn pdbb d1a d1b s1 outo xo op1
+xop1 vdda 0 nbt nbn pdbb d1a d1b s1 outo op1
 * loop probe: V(gp) = V(outo) + vlp; ilp injects into gp
 vlp  gp outo dc 0 ac 1
 ilp  0 gp dc 0 ac 0

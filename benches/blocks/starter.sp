@@ -17,8 +17,7 @@ xmir VDD 0 PD PDB GP GN VC EAM EB NT VREF IREF IB IBN mirror
 * OP1's output-sink diode stand-in for the NTAT copy IBN
 vibn IBN 0 0.6
 vcore EAM EA 0
-xst VDDS 0 PD PDB VREF NB NBT VC IB INJ INJE GN INJX starter
-vinjx INJX 0 1
+xst VDDS 0 PD PDB VREF NB NBT VC IB INJ INJE GN starter
 * the starter's EA injection, through an ammeter
 vinje INJE EA 0
 vinj GP INJ 0

@@ -149,11 +149,19 @@ block benches `blk_*`, or the whole circuit's benches).
     26-33 us, so the state needs the 0 s step. With the top's nets of that state as `.ic`
     (bench `wound`, nominal ss_cold): 130 us. Cause: the starter pulls 8 uA out of GP, but
     GP can only fall as fast as OP1's X rises through the 10 pF Miller capacitor, about
-    14 mV/us with OP1's first-stage current at ss_cold. Fix: the starter also sources a
-    copy of its EA injection into X (four copies, about 5 uA at full injection), which
-    turns OP1's driver off while the starter pulls GP: `wound` 47.4 us at ss_cold, 39.5 at
-    tt, 39.7 at ff_hot (one copy: 62.3 us at ss_cold). Their leakage into X moves VREF by
-    +0.16 mV at ff_hot and +0.02 mV at tt (`vref`).
+    14 mV/us with OP1's first-stage current at ss_cold. Tried: (a) the starter sources a
+    copy of its EA injection into X, turning OP1's driver off while it pulls GP: one copy
+    62.3 us, four copies 47.4 us at ss_cold (39.5 tt, 39.7 ff_hot); (b) four copies
+    together with the GN pull and faster VBP of 42: PD release at ss_cold 83 us (four copies with the
+    GN pull alone 88 us, with the faster VBP alone 83 us): the push winds X up to VDD, and
+    after release VREF stays at 1.56 V with I_P at 10x for 50 us while OP1 brings X back
+    through Cc. Dropped: a push that winds X the other way is the dip's fault made on
+    purpose. (c) Without the push, with 42: 126 us at ss_cold. There the starter injects in
+    bursts: with GN low the NTAT half alone lifts VREF (0.74-0.86 V) above the starter's
+    pnp Vbe (0.75 V at ss_cold), so the detector lets go with the PTAT copy still off, and
+    catches again as OP2 lowers the NTAT current. The starter's release criterion (VREF
+    above its Vbe) does not prove the PTAT copy on; a detector on the PTAT current (a copy
+    from GP against a threshold) would. Open: row `wound_start` pending.
 38. **IREF cascodes with 11 mV beyond Vdsat** at ff_hot with IREF at VDD - 0.5 V (bench
     `iref`). Cause: IREF's sources sat on the shared cascode gate VC, 0.35-0.39 V below
     VDD; in 0.5 V a source with Vdsat 0.20 V and its cascode had 0.22 V to share. Fix: MC6
