@@ -15,10 +15,14 @@ save v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1a) v(xdut.g1b) v(xdut.nt) v(xdut.ea
 set started = 1
 let vddc = @vdd[dc]
 set vddc = "$&vddc"
+* on the ramp IREF's termination follows VDD up to 0.7 V, as in the wakeup bench
+let t07 = 10u + 1u * 0.7 / vddc
+set t07 = "$&t07"
 foreach code 0 32
   alter vcode dc = $code
   alter @vpd[pwl] = [ 0 0 1 0 ]
   alter @vdd[pwl] = [ 0 $vddc 1 $vddc ]
+  alter @viref[pwl] = [ 0 0.7 1 0.7 ]
   op
     .include core_on.ctl
   let vop = v(vref)
@@ -27,12 +31,15 @@ foreach code 0 32
     if $run = 1
       set rname = pd
       alter @vpd[pwl] = [ 0 $vddc 10u $vddc 10.01u 0 ]
+      tran 20n 310u 0 100n
     else
       set rname = ramp
       alter @vpd[pwl] = [ 0 0 1 0 ]
       alter @vdd[pwl] = [ 0 0 10u 0 11u $vddc ]
+      alter @viref[pwl] = [ 0 0 10u 0 $t07 0.7 ]
+      * every source is at 0 V at t = 0, so the all-zero state is the operating point
+      tran 20n 310u 0 100n uic
     end
-    tran 20n 310u 0 100n
     let n = length(v(vref)) - 1
     let vend_mv = v(vref)[n]*1e3
     let err_pct = 100*abs(v(vref)[n]/$vop - 1)
