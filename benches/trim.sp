@@ -9,9 +9,10 @@ vpd PD 0 0
 .control
 set num_threads=1
 * each code step switches the tap tree at once: the sweep continues from the last code with
-* Newton and gmin stepping; the global operating point by transient (optran, [spice] init)
-* stays as the last resort
-optran 1 1 1 50n 300u 10u
+* Newton and gmin stepping, then source stepping; a transient without a supply ramp is the
+* last resort (with the ramp, ngspice 45 returned every node at 0 V after the stepping failed:
+* ff, 1.62 V, 27 C, res and cap high, code 12)
+optran 1 1 1 50n 300u 0
 dc vcode 0 63 1
 .include core_on.ctl
 let vk = v(vref)
