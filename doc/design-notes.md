@@ -228,3 +228,39 @@ their `signoff sim` command.
     operating-point method without a supply ramp tried in 36: ngspice was still in its
     transient operating point at code 0 after 30 minutes. With the method of 36 (a
     transient with a 10 us ramp) it runs at every corner and temperature.
+
+### Crossings
+
+Run once, outside CI, on the design of commit 7d8fa78 (the trim bench of 7d8fa78 by hand,
+below), from a scratch configuration: the project's configuration with two more corners,
+ff at 1.62 V and 125 C with res and cap high (`ff_lv_hot`), and ss at 1.98 V and -40 C with
+res and cap low (`ss_hv_cold`); ss at 125 C is `ss_cold --at temp=125` and ff at -40 C is
+`ff_hot --at temp=-40`. Each: `signoff sim build/cross.toml BENCH --corner C --samples 0`.
+The scratch configuration's own operating-point line was Newton, gmin stepping and a
+transient without the supply ramp for vref, trim and the block benches (the block benches
+and the trim bench set their own), the project's for the rest; every figure passed its
+core-on check.
+
+| Bench: figure | ss, 1.62 V, 125 C | ff, 1.98 V, -40 C | ff, 1.62 V, 125 C, RC high | ss, 1.98 V, -40 C, RC low |
+|---|---|---|---|---|
+| blk_core: tree kOhm / step max mV | 2.28 / 1.821 | 0.91 / 1.822 | 1.69 / 1.822 | 1.26 / 1.823 |
+| blk_op1: PM deg / wake-up us | 88.3 / 20.8 | 79.1 / 7.6 | 90.0 / 21.7 | 77.6 / 9.0 |
+| blk_op2: PM deg / wake-up us | 71.7 / 18.1 | 66.8 / 21.1 | 71.2 / 18.7 | 66.3 / 24.6 |
+| blk_starter: started / t us | 1 / 17.6 | 1 / 10.6 | 1 / 16.9 | 1 / 12.0 |
+| blk_mirror: MP4/MP1, MP5/MP3 | 0.9976, 0.9994 | 1.0000, 1.0000 | 0.9998, 0.9999 | 0.9999, 0.9999 |
+| vref: VREF mV / IREF uA (code 32) | 995.9 / 4.53 | 995.6 / 5.82 | 996.4 / 4.43 | 996.5 / 5.90 |
+| trim at 27 C: step max / min mV, range mV | (ss_cold's) | (ff_hot's) | 1.841 / 1.670, 943.8-1054.2 | 1.819 / 1.686, 943.9-1054.2 |
+| start: started (-40, 27, 125 C) | 1 | 1 | 1, 1, 1 | 1, 1, 1 |
+| wakeup: PD / 1 us / 1 ms us, ramp error mV | 37.9 / 34.6 / 0, 0 | 18.3 / 18.2 / 0, 0.37 | 35.1 / 29.7 / 0, 0 | 18.9 / 18.9 / 0, 0.31 |
+| loop: PM OP1 / OP2 deg (worst of -40, 27, 125 C) | 66.9 / 61.1 | 66.2 / 59.4 | 67.6 / 60.2 | 58.1 / 57.2 |
+
+- Every row that applies is met at every crossing. IREF's absolute value follows the
+  resistor corner (4.43 to 5.90 uA against 5.07 at tt): the datasheet must state it.
+- The trim rows are judged at 27 C; run at the crossings' own temperature the steps follow
+  the PTAT current: 2.40 mV at ss 125 C, 1.31-1.41 mV and a top of 1037.7 mV at ff -40 C.
+- 44. **The trim bench at ff, 1.62 V, 27 C, res and cap high gave no figure**: at code 12
+  gmin and source stepping failed, and the bench's transient fallback with a 10 us supply
+  ramp returned every node at 0 V (VREF -3.6e-23 V; the core-on check stopped the run).
+  Fix: the fallback without the ramp (`optran 1 1 1 50n 300u 0` in the bench). The same
+  deck with that line, by hand on the run folder: step max 1.841, min 1.670 mV, range
+  943.8-1054.2 mV, VREF at code 32 999.9 mV, one transient fallback.
