@@ -133,7 +133,8 @@ Review of the first cut as built
      - OP1 winds up in a supply dip: GP pinned at VSS, X integrates, VREF overshoots on
        recovery.
      - medium
-     - See R8.
+     - See R8: the overshoot comes from the mirror running at 3x while OP1's bias recovers,
+       not from X (a wider driver changed nothing).
      - Row ``wakeup_supply_dip``.
      - see R8
    * - S2
@@ -204,9 +205,12 @@ Review of the first cut as built
      - The CI run named in the README.
      - see README
    * - R8
-     - Supply dips and short power-down pulses were not benched.
+     - Supply dips and short power-down pulses were not benched; VREF overshot to 1.45 V
+       after a dip at ss_cold.
      - medium
-     - See design notes.
+     - Recovery is within the limit (26.1 us at ss_cold). No cheap clamp was found for the
+       overshoot: a clamp on GP slowed the recovery to 34.6 us, one on OP1's X drew current
+       in operation (design notes 41); ``dip_overshoot_mv`` is printed for the datasheet.
      - Row ``wakeup_supply_dip`` (bench ``dip``: VDD to 1.3 V for 200 us, back in 1 us,
-       at most 50 us at every corner).
-     - see pending
+       at most 50 us at every corner); ``tests/test_dip.py``.
+     - met; overshoot open for the datasheet
