@@ -1,4 +1,4 @@
-# micvref: make tables | sim | trim | ladder | layout | model | datasheet | test
+# micvref: make tables | sim | trim | ladder | mc | layout | model | datasheet | test
 # Tools the project needs on the machine: ngspice, signoff (the sign-off command), python3;
 # the kit under $PDK_ROOT (sky130A). Python packages come from requirements.txt on first use.
 
@@ -14,7 +14,7 @@ DEPS    := build/.deps-installed
 corner_name = $(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(1)))
 at_temp     = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all deps tables sim trim ladder plots readme layout model datasheet test
+.PHONY: all deps tables sim trim ladder mc plots readme layout model datasheet test
 
 all: test
 
@@ -39,6 +39,11 @@ trim: $(DEPS)
 # regenerate the committed nominal ladder micvref/ladder.csv from the trim bench at tt
 ladder: $(DEPS)
 	$(PYTHON) -m micvref.ladder
+
+# the mismatch rows that CI leaves out for its time (signoff/mc.toml); about 20 minutes on 8 cores
+mc: $(DEPS)
+	signoff sim signoff/mc.toml start --corner ss_cold,ff_hot --samples 20 --out build/mc/start
+	signoff sim signoff/mc.toml tc --corner tt --samples 10 --out build/mc/tc
 
 # the README's table and plots from the last sign-off run (build/signoff/micvref)
 readme plots: $(DEPS)

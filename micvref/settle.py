@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from micvref.figures import report
+from micvref.figures import core_off, report
 
 BAND = 1e-3          # +-0.1 % of final
 VDD_MIN = 1.62       # the ramps are timed from VDD crossing this
@@ -47,7 +47,7 @@ def check_on_end(data: np.ndarray, name: str) -> None:
     """The run's last point has the core on, both loops closed and the starter released
     (the same bounds as benches/core_on.ctl)."""
     _, vref, _, ip, op1_in, op2_in, inj = data[-1]
-    if ip < 1e-6 or vref < 0.85 or abs(op1_in) > 2e-3 or abs(op2_in) > 5e-3 or inj > 0.05 * ip:
+    if core_off(vref, ip, op1_in, op2_in, inj):
         raise SettleError(f"{name} ends with the core not on: I_P {ip:.3g} A, VREF {vref:.4g} V, "
                           f"OP1 input {op1_in:.3g} V, OP2 input {op2_in:.3g} V, injection {inj:.3g} A")
 

@@ -32,7 +32,7 @@ from pathlib import Path
 import numpy as np
 
 from micvref import trim
-from micvref.figures import report
+from micvref.figures import core_off, report
 
 ROOT = Path(__file__).resolve().parent.parent
 OTHER_CELLS = ["op1", "op2", "mirror", "starter"]
@@ -126,7 +126,7 @@ def off_points(table: np.ndarray) -> np.ndarray:
     """Points whose op failed (NaN), or without the core on, both loops closed and the
     starter released."""
     _, vref, _, ip, op1_in, op2_in, inj = table.T
-    return np.isnan(table).any(axis=1) | (ip < 1e-6) | (vref < 0.85) | (op1_in > 2e-3) | (op2_in > 5e-3) | (inj > 0.05 * ip)
+    return np.isnan(table).any(axis=1) | core_off(vref, ip, op1_in, op2_in, inj)
 
 
 def check_on(table: np.ndarray, what: str) -> None:

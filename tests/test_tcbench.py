@@ -23,5 +23,7 @@ def test_failed_and_off_points_are_marked():
                       [5.0] + [np.nan] * 6,
                       [10.0, 0.45] + ON[1:],
                       [15.0] + ON[:2] + [1e-9] + ON[3:],
-                      [20.0] + ON[:3] + [3e-3] + ON[4:]])
-    assert off_points(table).tolist() == [False, True, True, True, True]
+                      [20.0] + ON[:3] + [3e-3] + ON[4:],
+                      [25.0] + ON[:4] + [6e-3] + ON[5:],
+                      [30.0] + ON[:4] + [0.1] + ON[5:]])
+    assert off_points(table).tolist() == [False, True, True, True, True, False, True]

@@ -264,3 +264,9 @@ core-on check.
   Fix: the fallback without the ramp (`optran 1 1 1 50n 300u 0` in the bench). The same
   deck with that line, by hand on the run folder: step max 1.841, min 1.670 mV, range
   943.8-1054.2 mV, VREF at code 32 999.9 mV, one transient fallback.
+- 45. **The whole CI run of 7d8fa78 failed on one sample**: `vref` at tt, 27 C, sample 49
+  of 100 read OP2's input at 5.08 mV, over the core-on check's 5 mV, with the core on
+  (I_P 2.05 uA, VREF 1.0045 V, OP1's input 0.39 mV). Cause: the check's bound was below
+  OP2's offset under mismatch (the samples changed when cells gained devices). Fix: the
+  bound on OP2's input is 20 mV, one bound for the decks and the scripts
+  (`micvref.figures.core_off`); an open loop leaves 0.1 V or more.
