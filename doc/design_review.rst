@@ -201,9 +201,12 @@ Review of the first cut as built
      - CI took 34 minutes, 20 of them one ngspice run: the wakeup bench's 1 ms ramp at
        ff_hot.
      - medium
-     - IREF's termination rises with VDD on the ramps (design notes 40).
-     - The CI run named in the README.
-     - see README
+     - IREF's termination rises with VDD on the ramps (design notes 40); the start
+       bench's ramp starts from the all-zero state; the two costliest mismatch rows run by
+       ``make mc`` (``signoff/mc.toml``), outside CI.
+     - Fresh-clone ``.ci/run`` of eb031da on 8 cores: 1011 s, 205 simulation runs, the
+       longest 5.1 minutes (``loop`` at ff_hot, -40 C).
+     - met (the layout is not in CI yet)
    * - R8
      - Supply dips and short power-down pulses were not benched; VREF overshot to 1.45 V
        after a dip at ss_cold.

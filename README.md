@@ -25,33 +25,38 @@ circuits are hand-written transistor SPICE on the kit's models, sized from gm/ID
 ## Results
 
 <!-- results: begin (python3 -m micvref.readme) -->
-From `signoff run signoff/micvref.toml` (OPEN), run on 2026-12-25 at commit b43a27f; the values are the run's spec/values.csv. tt is the typical corner (its worst temperature where the row names several); the worst value is over every corner and temperature the row names (for the sigma row: the statistic over 100 mismatch samples).
+From `signoff run signoff/micvref.toml` (OPEN), run on 2026-12-25 at commit eb031da; the values are the run's spec/values.csv. tt is the typical corner (its worst temperature where the row names several); the worst value is over every corner and temperature the row names (for the sigma row: the statistic over 100 mismatch samples).
 
 | Row | Figure | Limit | tt | Worst (where) | Status |
 |---|---|---|---|---|---|
-| tc_trimmed | tc.vref_box_ppm | <= 60 ppm/C | 21.89 | 27.56 (ss_cold) | pass |
-| vref_sigma_untrimmed | vref.vref_mv | sigma <= 10 mV | 4.715 | 4.715 (tt temp=27, sigma of 100 samples) | pass |
+| tc_trimmed | tc.vref_box_ppm | <= 60 ppm/C | 21.87 | 27.55 (ss_cold) | pass |
+| vref_sigma_untrimmed | vref.vref_mv | sigma <= 10 mV | 4.578 | 4.578 (tt temp=27, sigma of 100 samples) | pass |
 | residual_after_trim | model.residual_3sigma_pct | <= 1.5 % | - | - | fail, pending |
 | trim_step | trim.step_max_mv | <= 2 mV | 1.819 | 1.82 (ff_hot temp=27) | pass |
 | trim_monotonic | trim.step_min_mv | >= 0 mV | 1.687 | 1.684 (ss_cold temp=27) | pass |
 | trim_range_low | trim.vref_lo_mv | <= 955 mV | 943.9 | 944.5 (ss_cold temp=27) | pass |
 | trim_range_high | trim.vref_hi_mv | >= 1045 mV | 1054 | 1054 (ff_hot temp=27) | pass |
-| wakeup_pd_release | wakeup.t_pd_us | <= 50 us | 27.98 | 40.73 (ss_cold) | pass |
-| wakeup_ramp_1us | wakeup.t_ramp1u_us | <= 50 us | 27.94 | 40.8 (ss_cold) | pass |
+| wakeup_pd_release | wakeup.t_pd_us | <= 50 us | 24.25 | 34.24 (ss_cold) | pass |
+| wakeup_ramp_1us | wakeup.t_ramp1u_us | <= 50 us | 24.19 | 34.32 (ss_cold) | pass |
 | wakeup_ramp_1ms | wakeup.t_ramp1m_us | <= 50 us | 0 | 0 (tt) | pass |
-| idd_active | idd.iq_ua | <= 50 uA | 26.78 | 26.78 (tt) | pass |
-| ipd | pd.ipd_na | <= 500 nA | - | 11.1 (ff_hot) | pass |
-| pm_ptat_loop | loop.pm_op1_deg | >= 45 deg | 63.85 (tt temp=125) | 58.67 (ff_hot temp=125) | pass |
-| pm_ntat_loop | loop.pm_op2_deg | >= 45 deg | 58.09 (tt temp=125) | 55.78 (ff_hot temp=125) | pass |
+| idd_active | idd.iq_ua | <= 50 uA | 28.23 | 28.23 (tt) | pass |
+| ipd | pd.ipd_na | <= 500 nA | - | 11.54 (ff_hot) | pass |
+| pm_ptat_loop | loop.pm_op1_deg | >= 45 deg | 62.88 (tt temp=125) | 58.61 (ff_hot temp=125) | pass |
+| pm_ntat_loop | loop.pm_op2_deg | >= 45 deg | 58.8 (tt temp=125) | 55.54 (ff_hot temp=125) | pass |
 | starter | start.started | >= 1 | 1 (tt temp=-40) | 1 (tt temp=-40) | pass |
 | model_agreement | model.agree_mv | <= 3 mV | - | - | fail, pending |
-| psrr_dc | psrr.dc_db | >= 50 dB (stretch) | 111.5 | 64.71 (ff_hot) | met (stretch) |
-| iref_drift | tc.iref_drift_ppm | <= 300 ppm/C (stretch) | 80.48 | 82.06 (ff_hot) | met (stretch) |
+| psrr_dc | psrr.dc_db | >= 50 dB (stretch) | 140.7 | 64.58 (ff_hot) | met (stretch) |
+| iref_drift | tc.iref_drift_ppm | <= 300 ppm/C (stretch) | 86.1 | 125.1 (ss_cold) | met (stretch) |
 | vref_typical | vref.vref_mv | >= 990 mV, <= 1010 mV | 999.9 | 999.9 (tt) | pass |
-| iref_typical | vref.iref_ua | >= 4.5 uA, <= 5.5 uA | 5.079 | 5.079 (tt) | pass |
+| iref_typical | vref.iref_ua | >= 4.5 uA, <= 5.5 uA | 5.074 | 5.074 (tt) | pass |
+| iref_compliance | iref.iref_change_pct | <= 1 % | 0.08487 | 0.1124 (ff_hot) | pass |
+| iref_headroom | iref.headroom_iref_hi_mv | >= 100 mV | 128.6 | 110.1 (ff_hot) | pass |
 | op1_pair_headroom | vref.pair_vds_mv | >= 150 mV | 1259 | 1102 (ss_cold) | pass |
 | tap_tree_resistance | blk_core.tree_kohm | <= 30 kOhm | - | 16.23 (ss_cold) | pass |
-| ramp_supply_error | wakeup.ramp1m_err_mv | <= 0.5 mV | 0.2917 | 0.41 (ff_hot) | pass |
+| ramp_supply_error | wakeup.ramp1m_err_mv | <= 0.5 mV | 0.2871 | 0.4062 (ff_hot) | pass |
+| vref_sigma_corners | vref.vref_mv | sigma <= 10 mV | - | 5.479 (ss_cold, sigma of 30 samples) | pass |
+| wound_start | wound.t_wound_us | <= 50 us | 73.6 | 128.8 (ss_cold) | fail, pending |
+| wakeup_supply_dip | dip.t_dip_us | <= 50 us | 13.66 | 26.16 (ss_cold) | pass |
 <!-- results: end -->
 
 Rows named in `signoff/pending` are not met yet or not built yet; the list gives each
@@ -92,6 +97,7 @@ Other targets:
     make tables                              # gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt (build/tables)
     make trim VREF=0.9871                    # the production pick from one reading at code 32, 27 C
     make ladder                              # regenerates micvref/ladder.csv from the trim bench at tt
+    make mc                                  # the two mismatch rows that CI leaves out for its time (below)
     make readme                              # the table above and the plots in doc/ from the last sign-off run
     make layout | model | datasheet          # not built yet (signoff/pending)
 

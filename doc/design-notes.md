@@ -221,7 +221,9 @@ their `signoff sim` command.
     ff_hot 19.9 / 19.6 -> 18.7 / 17.8 us; ss 125 C PD 39.4 -> 36.9 us, ff -40 C 18.6 -> 18.0 us;
     both loops' margins unchanged (same Iu, the pull is off once released). The bench:
     `wakeup --corner ss_cold` 30.3 / 34.9 us, 1 ms ramp 0 us; `wakeup --corner tt,ff_hot`
-    21.4 / 24.8 us and 18.6 / 17.8 us, ramp error 0.29 and 0.41 mV. What is left at
+    21.4 / 24.8 us and 18.6 / 17.8 us, ramp error 0.29 and 0.41 mV. In the CI run of
+    eb031da (operating points by the transient with the ramp, 36): ss_cold 34.2 / 34.3 us,
+    tt 24.3 / 24.2 us, ff_hot 18.5 / 16.5 us: short of the 30 us target at ss_cold. What is left at
     ss_cold is the NTAT loop's approach (NT rises through OP2's 10.1 pF and R2, 3 us) and
     the PTAT tail above.
 43. **The loop bench did not finish at ss_cold -40 C** (`loop --corner ss_cold`) with the
