@@ -143,7 +143,8 @@ Review of the first cut as built
      - From power-up and PD release it starts (tt and ss at 105 C, every corner, 40
        mismatch samples). From a state with the NTAT copy at its largest and the PTAT copy
        off it is blind at every temperature: the NTAT half alone lifts VREF above the
-       starter's Vbe (design notes 37). A release on the PTAT current is the fix, not built.
+       starter's Vbe (design notes 37). The fix, not built: a release on the PTAT current
+       together with a limit on OP1's driver.
      - Rows ``starter``, ``start_mismatch``; row ``wound_start``.
      - open (pending ``wound_start``)
    * - S3

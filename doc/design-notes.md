@@ -161,7 +161,13 @@ block benches `blk_*`, or the whole circuit's benches).
     pnp Vbe (0.75 V at ss_cold), so the detector lets go with the PTAT copy still off, and
     catches again as OP2 lowers the NTAT current. The starter's release criterion (VREF
     above its Vbe) does not prove the PTAT copy on; a detector on the PTAT current (a copy
-    from GP against a threshold) would. Open: row `wound_start` pending.
+    from GP against a threshold) would. (d) Such a check, tried: a node K pulled low by an
+    NBT copy (0.06 uA) unless a GP copy (0.4 uA) holds it up, and a trickle stack into the
+    detector's node O while K is low. The injection then held at 12 uA, but I_P stayed off
+    for 90 us: with X at VSS, OP1's driver sources more than the starter's pull, and the
+    GN pull drove VREF to 1.54 V meanwhile; 137.6 us at ss_cold, 72.7 tt, 49.7 ff_hot
+    (`wound`, scratch). Dropped. The fix needs both: a release on the PTAT current and a
+    limit on OP1's driver (or X kept from winding to VSS). Open: row `wound_start` pending.
 38. **IREF cascodes with 11 mV beyond Vdsat** at ff_hot with IREF at VDD - 0.5 V (bench
     `iref`). Cause: IREF's sources sat on the shared cascode gate VC, 0.35-0.39 V below
     VDD; in 0.5 V a source with Vdsat 0.20 V and its cascode had 0.22 V to share. Fix: MC6
