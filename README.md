@@ -70,6 +70,17 @@ trimmed VREF and IREF against temperature at each corner (bench `tc`), the trim 
 ![trim ladder](doc/trim_ladder.png)
 ![wake-up at tt](doc/wakeup_tt.png)
 
+## Mismatch rows outside CI
+
+Two rows of `signoff/mc.toml` cost more than CI's time allows and run by `make mc`. Last
+run on 2026-12-25, on the cells and benches of commit eb031da (`make mc`, 18 minutes on 8
+cores):
+
+| Row | Figure | Limit | Samples | Result | Status |
+|---|---|---|---|---|---|
+| start_mismatch | start.started | >= 1 | 20 at ss_cold, 20 at ff_hot | 1 in all 40 | pass |
+| tc_trimmed_mismatch | tc.vref_box_ppm | <= 60 ppm/C | 10 at tt, each trimmed | 23.4 to 47.9 (codes 28-35) | pass |
+
 ## Pins
 
 | Pin | Dir | Level | Function |
