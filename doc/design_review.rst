@@ -205,8 +205,8 @@ Review of the first cut as built
      - IREF's termination rises with VDD on the ramps (design notes 40); the start
        bench's ramp starts from the all-zero state; the two costliest mismatch rows run by
        ``make mc`` (``signoff/mc.toml``), outside CI.
-     - Fresh-clone ``.ci/run`` of eb031da on 8 cores: 1011 s, 205 simulation runs, the
-       longest 5.1 minutes (``loop`` at ff_hot, -40 C).
+     - Fresh-clone ``.ci/run`` on 8 cores: eb031da 1011 s, 83e4bb1 1391 s (same code), 205
+       simulation runs each; the longest 5.1 minutes (``loop`` at ff_hot, -40 C, eb031da).
      - met (the layout is not in CI yet)
    * - R8
      - Supply dips and short power-down pulses were not benched; VREF overshot to 1.45 V

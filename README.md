@@ -25,7 +25,7 @@ circuits are hand-written transistor SPICE on the kit's models, sized from gm/ID
 ## Results
 
 <!-- results: begin (python3 -m micvref.readme) -->
-From `signoff run signoff/micvref.toml` (OPEN), run on 2026-12-25 at commit eb031da; the values are the run's spec/values.csv. tt is the typical corner (its worst temperature where the row names several); the worst value is over every corner and temperature the row names (for the sigma row: the statistic over 100 mismatch samples).
+From `signoff run signoff/micvref.toml` (OPEN), run on 2026-12-25 at commit 83e4bb1; the values are the run's spec/values.csv. tt is the typical corner (its worst temperature where the row names several); the worst value is over every corner and temperature the row names (for the sigma row: the statistic over 100 mismatch samples).
 
 | Row | Figure | Limit | tt | Worst (where) | Status |
 |---|---|---|---|---|---|
