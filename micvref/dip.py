@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from micvref.figures import report
-from micvref.settle import VDD_MIN, SettleError, check_on_end, read_run, settle_time
+from micvref.settle import VDD_MIN, SettleError, check_on_end, read_run, settle_time, vdd_crossing
 
 DIP_START_S = 10e-6  # VDD starts to fall
 DIP_LEVEL = 1.3      # VDD at the bottom of the dip
@@ -31,11 +31,10 @@ def regain(time: np.ndarray, vdd: np.ndarray, level: float = VDD_MIN) -> float:
     below = np.nonzero(vdd < level - 1e-6)[0]
     if len(below) == 0:
         raise SettleError(f"VDD never falls below {level} V")
-    k = below[-1] + 1
-    if k >= len(time):
+    k = below[-1]
+    if k + 1 >= len(time):
         raise SettleError(f"VDD does not regain {level} V")
-    x = (level - 1e-6 - vdd[k - 1]) / (vdd[k] - vdd[k - 1])
-    return float(time[k - 1] + min(max(x, 0.0), 1.0) * (time[k] - time[k - 1]))
+    return vdd_crossing(time[k:], vdd[k:], level)
 
 
 def recovery(data: np.ndarray) -> dict:
