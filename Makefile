@@ -1,4 +1,4 @@
-# micvref: make tables | sim | trim | ladder | mc | layout | model | datasheet | test
+# micvref: make tables | sim | trim | ladder | mc | layout | layout-png | model | datasheet | test
 # Tools the project needs on the machine: ngspice, signoff (the sign-off command), python3;
 # the kit under $PDK_ROOT (sky130A). Python packages come from requirements.txt on first use.
 
@@ -14,7 +14,7 @@ DEPS    := build/.deps-installed
 corner_name = $(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(1)))
 at_temp     = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all deps tables sim trim ladder mc plots readme layout model datasheet test
+.PHONY: all deps tables sim trim ladder mc plots readme gds layout layout-png model datasheet test
 
 all: test
 
@@ -50,12 +50,28 @@ readme plots: $(DEPS)
 	$(PYTHON) -m micvref.readme
 	$(PYTHON) -m micvref.plots
 
-layout model datasheet:
+# the drawn core: GDS from layout/core.py, then DRC, LVS, extraction and its TC row
+gds: $(DEPS)
+	$(PYTHON) layout/core.py build/gds/core.gds
+
+layout: gds
+	signoff run signoff/core.toml
+
+# doc/core-layout.png, generated from the GDS
+layout-png: gds
+	$(PYTHON) layout/plot.py build/gds/core.gds doc/core-layout.png
+
+model datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
-test: $(DEPS)
+# both configurations at once (the core's alone is short); its log follows the other's
+test: gds
 	$(PYTHON) -m pytest -q tests
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; \
+	( signoff run signoff/core.toml > build/core-signoff.log 2>&1; echo $$? > build/core-signoff.rc ) & \
+	signoff run $(CONFIG) || status=$$?; wait; \
+	echo "---- signoff run signoff/core.toml ----"; cat build/core-signoff.log; \
+	[ "$$(cat build/core-signoff.rc)" = 0 ] || status=1; \
 	echo "---- signoff/pending: not met yet, or not built yet ----"; cat signoff/pending; \
 	if [ $$status -eq 0 ]; then $(PYTHON) -m micvref.ladder --check build/signoff/micvref/spec/trim/tt* || status=1; fi; \
 	exit $$status

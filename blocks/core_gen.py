@@ -118,8 +118,11 @@ R3 = units(66)                          # VREF to VSS, 66 units: VREF = R3 (I_P 
 SW_W = 6.0
 SW_L = 0.15
 
-# leakage replica on VREF: off nfet_01v8_lvt with drain and source on VREF, gate and bulk
-# at VSS, w = 60 (ten switch widths each), so the same n+/p-sub junction as the tree's.
+# leakage replica on VREF: off nfet_01v8_lvt with drain on VREF and source on R3's first
+# node (15 mV below), gate and bulk at VSS, w = 60 (ten switch widths each), so the same
+# n+/p-sub junction as the tree's. The source is not on VREF itself because Magic's
+# extraction counts a device's drain twice when both ends are one net (1044 um2 for 696
+# drawn here): the channel sees Vgs -1 V and 15 mV, so it carries nothing.
 # At 125 C the tree's 252 junctions draw about 17 nA (67 pA each) out of R1's taps; that
 # current bypasses the array, raising I_P by about 1.6 times itself (the ln term adds
 # 1/ln 8) and VREF by +5.7 mV at tt. The replica draws a matched current out of VREF.
@@ -193,9 +196,9 @@ def generate() -> str:
     w.add("*   I_P = dVbe / R1(k),  I_N = Vbe1 / R2,  VREF = R3 (I_P + I_N)")
     w.add(f"* Unit resistor: res_high_po w={UNIT_W} l={UNIT_L} (about 3.21 kOhm at tt), separate")
     w.add("* instances everywhere, so R3/R1 and R3/R2 are unit-count ratios: TC, heads and the")
-    w.add("* sheet corner cancel in VREF. Layout (not in this netlist): R1, R2 and R3 as one")
-    w.add("* interdigitated array of these units with dummy units at its edges; the pnps 3x3")
-    w.add("* with Q1 in the centre, dummies round it; the pair as a common-centroid quad.")
+    w.add("* sheet corner cancel in VREF. Drawn by layout/core.py: R1, R2 and R3 as one")
+    w.add("* interleaved array of these units with dummy units at its edges; the pnps 3x3")
+    w.add("* with Q1 in the centre; the pair as a common-centroid quad with dummies.")
     w.add(f"* R1(k) in units: code 63 {float(r[0]):.4f}, code 32 {float(r[31]):.4f}, "
           f"code 0 {float(r[63]):.4f}; R3 {float(value(R3)):.4f}, R2 {float(value(R2)):.4f}.")
     w.add(".subckt core VDD VSS EA EB NT VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TAPO EAR G1A G1B "
@@ -278,7 +281,7 @@ def generate() -> str:
             w.add(f"xm1{side}{i}d {d} {g} {mid} VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=12 {jn}")
             w.add(f"xm1{side}{i}s {mid} {g} S1 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=12 {jn}")
     w.add()
-    w.add(f"* ---- leakage replica: {LEAK_N} off nfet_01v8_lvt w={LEAK_W} on VREF (d = s = VREF, g = b = VSS)")
+    w.add(f"* ---- leakage replica: {LEAK_N} off nfet_01v8_lvt w={LEAK_W} on VREF (d VREF, s r3_n1, g = b = VSS)")
     w.add("* The tree's source/drain junctions leak out of R1's taps at 125 C, which bypasses the")
     w.add("* array and raises I_P (about 1.6 x the leakage) and VREF (+5.7 mV at tt, 125 C).")
     w.add("* These junctions, of the same kind and model, leak the matching current out of VREF,")
@@ -287,7 +290,7 @@ def generate() -> str:
     lad = LEAK_W * 0.29
     lpd = 2 * (LEAK_W + 0.29)
     for i in range(LEAK_N):
-        w.add(f"xleak{i + 1} VREF VSS VREF VSS sky130_fd_pr__nfet_01v8_lvt w={LEAK_W} l={SW_L} "
+        w.add(f"xleak{i + 1} VREF VSS r3_n1 VSS sky130_fd_pr__nfet_01v8_lvt w={LEAK_W} l={SW_L} "
               f"ad={lad:.2f} as={lad:.2f} pd={lpd:.2f} ps={lpd:.2f}")
     w.add(".ends core")
     return "\n".join(w.lines) + "\n"

@@ -35,20 +35,12 @@ vinje INJE EA 0
 * and the current it sinks from GN (about an eighth of i(vinj))
 vinjn GN INJN 0
 
-* ESTIMATE: wire loads of the nets between cells, until the layout is extracted.
+* ESTIMATE: wire loads of the nets between the cells that are not drawn. The core's nets
+* (EA, EB, NT, VREF, G1A, G1B, D1A, D1B, S1) carry its extracted capacitance instead.
 cw_gp   GP  VSS 40f
 cw_gn   GN  VSS 40f
 cw_vc   VC  VSS 30f
 cw_nb   NB  VSS 30f
 cw_nbt  NBT VSS 20f
-cw_ea   EA  VSS 30f
-cw_eb   EB  VSS 30f
-cw_nt   NT  VSS 30f
-cw_vref VREF VSS 30f
-cw_g1a  G1A VSS 20f
-cw_g1b  G1B VSS 20f
-cw_d1a  D1A VSS 20f
-cw_d1b  D1B VSS 20f
-cw_s1   S1  VSS 10f
 cw_ibn  IBN VSS 20f
 .ends micvref

@@ -218,3 +218,44 @@ Review of the first cut as built
      - Row ``wakeup_supply_dip`` (bench ``dip``: VDD to 1.3 V for 200 us, back in 1 us,
        at most 50 us at every corner); ``tests/test_dip.py``.
      - met; overshoot open for the datasheet
+
+The drawn core
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 30 30 7
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - L1
+     - The extraction counted the leakage replica's junctions 1.5 times (drain and source
+       on one net): the extracted core gave 53.5 ppm/C at tt against 21.9 on the
+       schematic.
+     - high
+     - The replica's sources on R3's first node, 15 mV below VREF (design notes 48).
+     - Row ``tc_trimmed_extracted`` (``signoff/core.toml``) and ``tc_trimmed`` on the
+       extracted core, every corner.
+     - fixed
+   * - L2
+     - The resistor unit extracted 0.16 um shorter than the tool notes predicted.
+     - medium
+     - Body drawn 18.5 um, as the schematic's l (design notes 46).
+     - LVS and the extracted netlist (every unit w = 2, l = 18.5).
+     - fixed
+   * - L3
+     - A tap of R1 wired to the wrong switch of the tree swaps two codes of the ladder.
+     - high
+     - LVS compares the tree's wiring with the netlist.
+     - Fault ``layout_taps_swapped`` (taps 5 and 6 swapped; LVS must fail).
+     - caught
+   * - L4
+     - OP1's two inputs must see the same wiring.
+     - medium
+     - Pair as a common-centroid quad; replica chain and tree alike (design notes 49).
+     - Extraction: G1A 41.9 / G1B 40.9 fF, TAPO 13.4 / EAR 11.2 fF.
+     - holds

@@ -1,11 +1,13 @@
 """Writes the README's table of results from a sign-off run.
 
-    python3 -m micvref.readme [RUN_DIR]     # default build/signoff/micvref
+    python3 -m micvref.readme [RUN_DIR [CORE_RUN_DIR]]
+    # defaults build/signoff/micvref and the core's run beside it (build/signoff/core)
 
 It reads the run's spec/values.csv (every figure at every corner) and report.json (the
 status of each row), and replaces the part of README.md between the two markers with a
 table: each row with its limit, the tt value, the worst corner's value and the status,
-under a line that names the run (command, date, commit).
+under a line that names the run (command, date, commit); then the drawn core's checks,
+area and TC row from the run of signoff/core.toml.
 """
 
 from __future__ import annotations
@@ -85,8 +87,41 @@ def table(run: Path) -> str:
     return "\n".join(lines)
 
 
+def core_table(run: Path) -> str:
+    report = json.loads((run / "report.json").read_text())
+    checks = report["checks"]
+    fig = report["figures"]
+    values = {}
+    with open(run / "spec" / "values.csv") as f:
+        for rec in csv.DictReader(f):
+            try:
+                values.setdefault(rec["row"], []).append((rec["where"], float(rec["value"])))
+            except ValueError:
+                continue
+    tc = values.get("tc_trimmed_extracted", [])
+    tt = [v for w, v in tc if w.startswith("tt")]
+    w = max(tc, key=lambda v: v[1]) if tc else None
+    lines = [f"From `signoff run signoff/core.toml` ({report['verdict']}) in the same run: the core "
+             "drawn by layout/core.py, alone.", "",
+             "| Check or row | Result |", "|---|---|"]
+    for name, label in (("drc", "DRC (Magic's full rules and the kit's KLayout deck)"),
+                        ("lvs", "LVS (Magic extraction, netgen)"), ("pex", "C extraction"),
+                        ("faults", "planted layout fault caught")):
+        lines.append(f"| {label} | {checks[name]['status']} |")
+    lines.append(f"| core.area_um2 | {fig['core.area_um2']:.0f} um2 |")
+    lines.append(f"| core.wiring_fF | {fig['core.wiring_fF']:.0f} fF |")
+    tc_text = (f"tt {tt[0]:.4g}, worst {w[1]:.4g} ({w[0]}), limit 60 ppm/C, "
+               f"{checks['spec']['status']}") if tc and tt else "not run"
+    lines.append(f"| tc_trimmed_extracted (tc.vref_box_ppm) | {tc_text} |")
+    return "\n".join(lines)
+
+
 def main(argv: list[str]) -> int:
     run = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "micvref"
+    core_run = Path(argv[2]) if len(argv) > 2 else run.parent / "core"
+    if not (core_run / "report.json").exists():
+        print(f"readme: no run of signoff/core.toml in {core_run}", file=sys.stderr)
+        return 1
     # the commit of the checkout the run was made in (a CI clone, or this one)
     commit = subprocess.run(["git", "-C", str(run), "rev-parse", "--short", "HEAD"],
                             capture_output=True, text=True).stdout.strip() or "unknown"
@@ -103,7 +138,7 @@ def main(argv: list[str]) -> int:
         return 1
     before, rest = text.split(BEGIN, 1)
     after = rest.split(END, 1)[1]
-    readme.write_text(f"{before}{BEGIN}\n{head}\n\n{table(run)}\n{END}{after}")
+    readme.write_text(f"{before}{BEGIN}\n{head}\n\n{table(run)}\n\n{core_table(core_run)}\n{END}{after}")
     print("readme: table written")
     return 0
 

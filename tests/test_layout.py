@@ -1,0 +1,71 @@
+import importlib.util
+from collections import Counter
+from pathlib import Path
+
+import gdstk
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("core_layout", ROOT / "layout" / "core.py")
+core = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(core)
+
+
+def test_interleave_spreads_each_group():
+    groups = {"a": list("a" * 124), "b": list("b" * 83), "c": list("c" * 66)}
+    order = core.interleave(groups, 273)
+    assert Counter(order) == {"a": 124, "b": 83, "c": 66}
+    for k, n in (("a", 124), ("b", 83), ("c", 66)):
+        for window in (30, 91):
+            for start in range(0, 273 - window):
+                got = order[start:start + window].count(k)
+                assert abs(got - n * window / 273) <= 1.5, (k, start, got)
+
+
+def test_left_edge_packs_without_overlap():
+    spans = [("n1", 0, 5), ("n2", 1, 3), ("n3", 4, 9), ("n4", 6, 7), ("n5", 10, 12)]
+    tracks, n = core.left_edge(spans)
+    assert n == 2
+    for t in range(n):
+        on = sorted((a, b) for net, a, b in spans if tracks[net] == t)
+        for (a0, b0), (a1, b1) in zip(on, on[1:]):
+            assert a1 - b0 >= core.STUB + 0.3
+
+
+def test_left_edge_needs_a_track_per_overlap():
+    spans = [(f"n{i}", 0, 10) for i in range(5)]
+    assert core.left_edge(spans)[1] == 5
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds") / "core.gds"
+    core.build(out)
+    lib = gdstk.read_gds(str(out))
+    return [c for c in lib.cells if c.name == "core"][0]
+
+
+def test_every_device_drawn(drawn):
+    devices, _ = core.read_netlist()
+    models = Counter(d["model"] for d in devices)
+    bodies = [p for p in drawn.polygons if (p.layer, p.datatype) == core.POLYRES]
+    units = models["sky130_fd_pr__res_high_po"]
+    assert units == 273
+    # dummies: two at each end of the three rows and two rows of dummies
+    assert len(bodies) > units
+    pnps = [r for r in drawn.references if r.cell.name == core.PNP]
+    assert len(pnps) == models["sky130_fd_pr__pnp_05v5_W3p40L3p40"] == 9
+
+
+def test_every_port_labelled_on_met3(drawn):
+    _, ports = core.read_netlist()
+    labels = {lb.text for lb in drawn.labels if (lb.layer, lb.texttype) == core.MET3_LABEL}
+    assert labels == set(ports)
+
+
+def test_pnps_form_a_3x3_grid(drawn):
+    pnps = sorted(drawn.references, key=lambda r: (r.origin[1], r.origin[0]))
+    assert len(pnps) == 9
+    xs = sorted({round(r.origin[0], 3) for r in pnps})
+    ys = sorted({round(r.origin[1], 3) for r in pnps})
+    assert len(xs) == len(ys) == 3

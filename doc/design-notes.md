@@ -278,3 +278,38 @@ core-on check.
   OP2's offset under mismatch (the samples changed when cells gained devices). Fix: the
   bound on OP2's input is 20 mV, one bound for the decks and the scripts
   (`micvref.figures.core_off`); an open loop leaves 0.1 V or more.
+
+## The drawn core
+
+`layout/core.py` draws every device of `blocks/core.spice` with gdstk: rows by the
+netlist's groups (leakage replica; the resistor array, R1, R2 and R3 interleaved over three
+rows of 91 units with two dummies at each row end and a row of dummies above and below;
+the tap tree, level 0 in code order; the 3x3 pnp array with Q1 in the centre, the replica
+chain and the inverters; OP1's pair as A1 B1 over B2 A2 with a dummy at each row end).
+Each pin rises on met1 into the channel above its row, each net is one met2 strap on its
+own track there, and a net that spans channels, or is a port, is a met3 column at its own
+x. Figures from `signoff run signoff/core.toml` on the design below (SIGNOFF PASS, 7
+minutes on 8 cores beside other simulations): 249 x 327 um, 81 223 um2; DRC zero in Magic and KLayout; LVS match;
+5.26 pF of wiring.
+
+46. **The resistor unit extracted 0.16 um short.** The first unit, drawn with the body
+    marker 18.34 um long for l = 18.5 (the tool notes' `l = l + 0.16`), extracted as
+    l = 18.34 (`signoff extract signoff/core.toml core`). Cause: this extraction takes the
+    marked body's length as it is. Fix: body drawn 18.5 um; every unit extracts
+    w = 2, l = 18.5.
+47. **First DRC: 24 li and 18 met1 enclosure errors, one met2 spacing** (`signoff run
+    signoff/core.toml --only drc`). Causes: the end cuts of the w 0.42 and w 1 devices sat
+    0.055-0.075 um from the strip ends (li needs 0.08, met1 0.06 on one side); the pnp
+    block's EA pad reached 0.1 um from the first track above it. Fix: cuts inset 0.1 um
+    from the strip ends; the block's outline includes the pad. DRC then zero.
+48. **The extracted core gave 53.5 ppm/C at tt** (`signoff sim signoff/core.toml tc
+    --corner tt`), 47.5 at ff_hot, against 21.9 on the schematic: VREF fell to 991.2 mV at
+    125 C. Cause: the leakage replica's devices had drain and source on VREF, and the
+    extraction gave each its drain area and one of them the net's whole area as source:
+    1044 um2 of junction on VREF for 696 drawn, so the replica drew 1.5 times the tree's
+    leakage. Fix: the replica's sources on R3's first node, 15 mV below VREF (the channel
+    sees Vgs -1 V: nothing flows); the extraction then gives 17.4 um2 a terminal, as
+    drawn. Extracted TC 21.8 ppm/C at tt; the block bench at tt and ff_hot (schematic)
+    22.7 and 23.4 ppm/C with VREF at 125 C 997.0 and 996.4 mV.
+49. **OP1's inputs are wired alike**: from the extraction, G1A 41.9 fF and G1B 40.9 fF,
+    the tree's output TAPO 13.4 fF and the replica chain's EAR 11.2 fF of wiring.
