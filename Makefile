@@ -50,9 +50,12 @@ readme plots: $(DEPS)
 	$(PYTHON) -m micvref.readme
 	$(PYTHON) -m micvref.plots
 
-# the drawn core: GDS from layout/core.py, then DRC, LVS, extraction and its TC row
+# the drawn core: GDS from layout/core.py, its extraction for the benches (layout/pex.py),
+# then DRC, LVS, extraction and its TC row
 gds: $(DEPS)
 	$(PYTHON) layout/core.py build/gds/core.gds
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/pex.py build/extracted/core.spice build/extracted/core_c.spice
 
 layout: gds
 	signoff run signoff/core.toml

@@ -1,9 +1,8 @@
 """Layout of the core: python3 layout/core.py [OUT.gds]  (default build/gds/core.gds).
 
-Every device of blocks/core.spice, placed in rows by its group and wired on fixed layers:
-each device pin is a met1 stub rising into the channel above its row, each net a straight
-met2 strap on one track of that channel, and a net that spans channels or is a port a
-met3 column at its own x. The pnp is the kit's fixed cell, read from the kit's GDS here.
+A pin rises on met1 into the channel above its row; a net is one straight met2 strap on its
+own track there, and a met3 column where it spans channels or is a port. The pnp is the
+kit's fixed cell, read from the kit's GDS at build time.
 """
 
 from __future__ import annotations

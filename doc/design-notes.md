@@ -313,3 +313,12 @@ minutes on 8 cores beside other simulations): 249 x 327 um, 81 223 um2; DRC zero
     22.7 and 23.4 ppm/C with VREF at 125 C 997.0 and 996.4 mV.
 49. **OP1's inputs are wired alike**: from the extraction, G1A 41.9 fF and G1B 40.9 fF,
     the tree's output TAPO 13.4 fF and the replica chain's EAR 11.2 fF of wiring.
+50. **Every bench on the extracted core ran about 4 times slower**: `vref` at tt 116 s
+    against 28 s on the schematic, `wakeup` at ss_cold 19 minutes, `loop` at ss_cold over
+    25 minutes a temperature (stopped). Cause: Magic's extraction couples each of the
+    core's 328 nets to some 36 others (5604 coupling capacitors, 3.07 pF in all, most under
+    1 fF), which fills the matrix. KLU did not help (`vref` at tt over 5 minutes, stopped).
+    Fix: the benches simulate `layout/pex.py`'s netlist: Magic's, with the couplings of
+    1 fF and more kept (640, 2.16 pF of the 3.07) and each smaller one moved to VSS at both
+    of its nets, so every net keeps its total capacitance; signoff's `extracted` key points
+    at it, and signoff checks that it matches the schematic. `vref` at tt 33 s.
