@@ -54,7 +54,7 @@ readme plots: $(DEPS)
 # then DRC, LVS, extraction and its TC row
 gds: $(DEPS)
 	$(PYTHON) layout/core.py build/gds/core.gds
-	signoff extract signoff/core.toml core
+	signoff extract -D pex= signoff/core.toml core
 	$(PYTHON) layout/pex.py build/extracted/core.spice build/extracted/core_c.spice
 
 layout: gds

@@ -134,3 +134,17 @@ def test_cli_refuses_with_no_code(args):
     assert res.returncode != 0
     assert res.stdout == ""
     assert "trim: error:" in res.stderr
+
+
+def test_window_ends_and_one_step_beyond():
+    ladder = trim.read_ladder()
+    lo = 1.0 / (2 * ladder[63] - ladder[62])      # code 63 lands exactly one step short
+    hi = 1.0 / (2 * ladder[0] - ladder[1])        # code 0 lands exactly one step over
+    assert trim.pick_code(lo * (1 + 1e-7), ladder) == 63
+    assert trim.pick_code(hi * (1 - 1e-7), ladder) == 0
+    step_lo = lo * (ladder[63] - ladder[62])
+    step_hi = hi * (ladder[1] - ladder[0])
+    with pytest.raises(trim.TrimError):
+        trim.pick_code(lo - step_lo, ladder)
+    with pytest.raises(trim.TrimError):
+        trim.pick_code(hi + step_hi, ladder)
