@@ -14,8 +14,8 @@
 * Prints, at the corner's process and supply:
 *   at 27 C: vref32_mv (code 32), step_max_mv, step_min_mv, vref_lo_mv, vref_hi_mv,
 *     sum_up_mv (code 32 to 63), sum_dn_mv (code 0 to 32), ip32_ua, in32_ua, the 64-code
-*     ladder ("ladder CODE MV" lines); at code 32: r_ea_kohm (1/gm of Q1), c_q1_ff (Q1's
-*     cpi + cmu at EA), vgs_pair_mv (V(G1A) - V(S1) with 0.5 uA a side)
+*     ladder ("ladder CODE MV" lines); at code 32: vgs_pair_mv (V(G1A) - V(S1) with 0.5 uA
+*     a side). No device probes: the drawn core's devices are renumbered in its extraction.
 *   at the corner's temperature: tree_kohm (largest over the 64 codes, TAPO to the selected
 *     tap, from an ac test current at 10 Hz, gates at 0 / VDD as in use), chain_kohm (EA to
 *     EAR), c_tapo_ff (the tree at TAPO, its far end at an ac ground), c_ear_ff (the chain
@@ -87,8 +87,6 @@ let isx = 4.7e-6
 let lerr = 0
 let nerr = 0
 let ip32 = 0
-let rea32 = 0
-let cea32 = 0
 let vs1_32 = 0
 let vea32 = 0
 let in32 = 0
@@ -121,8 +119,6 @@ let ip32_ua = 0
 let in32_ua = 0
 let c_vref_ff = 0
 let c_nt_ff = 0
-let r_ea_kohm = 0
-let c_q1_ff = 0
 let vgs_pair_mv = 0
 let tree_kohm = 0
 let tree_min_kohm = 0
@@ -137,7 +133,6 @@ let vref_125_mv = 0
 
 * save only the nodes the figures need; plots are destroyed after each point
 save v(g1a) v(g1b) v(ea) v(eb) v(nt) v(vref) v(vdd) v(tnode) v(xcore.e8) i(vctapo) i(vcear) i(vcg1b) i(vcvref) i(vcnt) v(s1)
-save @q.xcore.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[gm] @q.xcore.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cpi] @q.xcore.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cmu]
 save v(xcore.tap01) v(xcore.tap02) v(xcore.tap03) v(xcore.tap04) v(xcore.tap05) v(xcore.tap06) v(xcore.tap07) v(xcore.tap08)
 save v(xcore.tap09) v(xcore.tap10) v(xcore.tap11) v(xcore.tap12) v(xcore.tap13) v(xcore.tap14) v(xcore.tap15) v(xcore.tap16)
 save v(xcore.tap17) v(xcore.tap18) v(xcore.tap19) v(xcore.tap20) v(xcore.tap21) v(xcore.tap22) v(xcore.tap23) v(xcore.tap24)
@@ -213,8 +208,6 @@ while k < 64
   if k = 32
     let ip32 = ipx
     let in32 = inx
-    let rea32 = 1/@q.xcore.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[gm]
-    let cea32 = (@q.xcore.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cpi] + @q.xcore.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cmu])*1e15
     let vs1_32 = v(s1)
     let vea32 = v(ea)
   end
@@ -250,11 +243,7 @@ echo "sum_up_mv = $&sum_up_mv"
 echo "sum_dn_mv = $&sum_dn_mv"
 echo "ip32_ua = $&ip32_ua"
 echo "in32_ua = $&in32_ua"
-let r_ea_kohm = rea32/1e3
-let c_q1_ff = cea32
 let vgs_pair_mv = (vea32 - vs1_32)*1e3
-echo "r_ea_kohm = $&r_ea_kohm"
-echo "c_q1_ff = $&c_q1_ff"
 echo "vgs_pair_mv = $&vgs_pair_mv"
 
 * ---- tap tree: at the corner's temperature, every code, 1 A ac into TAPO at 10 Hz

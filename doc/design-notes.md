@@ -322,3 +322,15 @@ minutes on 8 cores beside other simulations): 249 x 327 um, 81 223 um2; DRC zero
     1 fF and more kept (640, 2.16 pF of the 3.07) and each smaller one moved to VSS at both
     of its nets, so every net keeps its total capacitance; signoff's `extracted` key points
     at it, and signoff checks that it matches the schematic. `vref` at tt 33 s.
+51. **The core's block bench gave no value at ss_cold in CI** (fresh-clone `.ci/run` of
+    0e68262): its probes of Q1's gm, cpi and cmu name the
+    device as in the schematic, and the extraction renumbers devices. Fix: those two
+    figures (r_ea_kohm, c_q1_ff) are gone from the deck; the tree, chain and node figures
+    it keeps read nodes, which keep their names. `blk_core` at ss_cold then: tree 16.2 kOhm
+    (limit 30), VREF at code 32 1001.0 mV, steps 1.687-1.826 mV.
+52. **The same CI run took 48 minutes**, its micvref spec 2728 s: every bench now carries
+    the extracted core, and the loop bench repeats a 300 us transient operating point before
+    each of its 12 ac sweeps (15 a run, 8-9 minutes a run). A 1 us step in that transient
+    (50 ns in the project's init) gave the same operating point at tt in a third of the
+    time, but at ss_cold -40 C the loop bench and the vref bench stopped with "timestep too
+    small". Not taken; the CI aim of 30 minutes is not met.
