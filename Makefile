@@ -8,6 +8,7 @@ CORNER  ?= tt
 TEMP    ?=
 SAMPLES ?= 0
 CONFIG  := signoff/micvref.toml
+MODEL_PARAMS ?= build/signoff/micvref/spec/model/tt/model_params.json
 DEPS    := build/.deps-installed
 
 # the specification's short corner names map to the locked corners
@@ -35,6 +36,7 @@ sim: $(DEPS)
 # the production pick from one reading at code 32, 27 C: make trim VREF=0.9871
 trim: $(DEPS)
 	@$(PYTHON) -m micvref.trim $(VREF)
+	@$(PYTHON) -m micvref.model --band --params $(MODEL_PARAMS)
 
 # regenerate the committed nominal ladder micvref/ladder.csv from the trim bench at tt
 ladder: $(DEPS)
@@ -64,8 +66,15 @@ layout: gds
 layout-png: gds
 	$(PYTHON) layout/plot.py build/gds/core.gds doc/core-layout.png
 
-model datasheet:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# the error model at the three corners (bench model), then its budget table at each
+model: gds
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 --out build/model
+	@for c in tt ss_cold ff_hot; do echo "---- $$c"; \
+	  $(PYTHON) -m micvref.model --params build/model/spec/model/$$c/model_params.json || exit 1; done
+
+# doc/datasheet.md and its plots from the last sign-off runs (make test)
+datasheet: $(DEPS)
+	$(PYTHON) -m micvref.datasheet build/signoff
 
 # both configurations at once (the core's alone is short); its log follows the other's
 test: gds

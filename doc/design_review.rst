@@ -68,20 +68,22 @@ Design review of the architecture
        exposes G1A and G1B.
      - ``loop`` (Tian's method, ``micvref/loopgain.py``, ``tests/test_loopgain.py``); the
        model's OP1 offset bench.
-     - loop bench done; the offset bench is pending (``op1-offset-bench``)
+     - done: the model bench drives G1A/G1B (``micvref/modelbench.py``)
    * - DR7
      - The 3-sigma residual target was below what the budget allows.
      - medium
      - Model target at most 1.0 % with its terms listed.
-     - The model bench (``model.residual_3sigma_pct``).
-     - pending (``error-and-noise-model``)
+     - The model bench (``model.residual_3sigma_pct``): 0.81 % tt, 0.93 % ss_cold, 0.79 %
+       ff_hot with each term's share (design notes, The error and noise model).
+     - met
    * - DR8
      - Vbe curvature budgeted too low.
      - medium
      - R3/R2 set for a zero TC near 42 C.
      - ``blk_core`` with ideal op-amps: zero TC at 42.4 C; row ``tc_trimmed`` at every
        corner; row ``tc_trimmed_mismatch``.
-     - met on the schematic; the model's curvature term is pending
+     - met on the extracted core; the model carries curvature through the measured Vbe
+       table (its nominal residual 0.36-0.45 %)
 
 Second review of the plan
 -------------------------
@@ -259,3 +261,43 @@ The drawn core
      - Pair as a common-centroid quad; replica chain and tree alike (design notes 49).
      - Extraction: G1A 41.9 / G1B 40.9 fF, TAPO 13.4 / EAR 11.2 fF.
      - holds
+
+The error and noise model
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 30 30 7
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - M1
+     - The model has no leakage term; its agreement relies on the replica cancelling the
+       tree's leakage in the transistors.
+     - medium
+     - None in the model; a wrong replica is caught by the agreement row.
+     - Fault ``leak_replica_doubled`` (row ``model_agreement`` must fail: 5.8 mV at tt).
+     - caught
+   * - M2
+     - One transient operating point a temperature hung the block benches.
+     - medium
+     - Held sources as tables on temperature, one op and two dc sweeps (design notes 53).
+     - Bench ``model``, every corner, about 4 minutes.
+     - fixed
+   * - M3
+     - VREF's 0.1-10 Hz noise, 496 uVpp at tt, is five times the design target; the pnp
+       model's flicker noise makes 99.9 % of it.
+     - medium
+     - None built (larger pnp units would lower it); reported.
+     - Stretch row ``noise_0p1_10hz`` (bench ``noise``, tt).
+     - open
+   * - M4
+     - A mirror copy one unit short would move VREF by 43 mV at tt.
+     - high
+     - None needed; the short bench catches it.
+     - Fault ``mirror_copy_short`` (row ``vref_typical`` must fail: 956.6 mV).
+     - caught

@@ -1,0 +1,521 @@
+"""The error model's parameters at one corner, from block benches held at the whole
+circuit's operating point at each temperature (run by the bench `model`).
+
+The five block benches share one deck; its held sources are tables on the temperature, so
+one op at 27 C and two dc temperature sweeps from it cover the tc bench's temperatures (one
+op a temperature under signoff's transient fallback took over 10 minutes).
+"""
+
+from __future__ import annotations
+
+import importlib.util
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from micvref import tcbench, trim
+from micvref.tcbench import ROOT, BenchError, env
+
+SEEDS = list(range(1, 21))
+I_A = [1e-6, 2e-6, 4e-6]
+ARRAY = 8
+STRING = 8
+I_STRING = 2e-6
+# G1B - G1A = FEEDBACK (GP's target - GP): GP then sits e1 / FEEDBACK off its target, which
+# moves e1 by that over OP1's gain (under 0.1 uV); a larger FEEDBACK left Newton short of
+# convergence at each temperature. An op-amp further than BALANCE_V off is not in balance.
+FEEDBACK = 1.0
+BALANCE_V = 20e-3
+# the offsets are microvolts at the operating point: tighter than the corner's reltol
+RELTOL = 1e-6
+MIRROR_DEV = "msky130_fd_pr__pfet_01v8_lvt"
+PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+UNIT = "sky130_fd_pr__res_high_po w=2.0 l=18.5"
+
+# ---- the whole circuit: what each temperature keeps ----------------------------------
+CIRCUIT = {
+    "ea": "v(xdut.ea)", "eb": "v(xdut.eb)", "nt": "v(xdut.nt)", "vref": "v(vref)",
+    "g1a": "v(xdut.g1a)", "g1b": "v(xdut.g1b)", "gp": "v(xdut.gp)", "gn": "v(xdut.gn)",
+    "vc": "v(xdut.vc)", "nb": "v(xdut.nb)", "nbt": "v(xdut.nbt)", "ibn": "v(xdut.ibn)",
+    "ib": "v(xdut.ib)", "iref_v": "v(iref)", "iref": "i(viref)",
+    "i_inj": "i(v.xdut.vinj)", "i_injn": "i(v.xdut.vinjn)", "i_core": "i(v.xdut.vcore)",
+    "e1_loop": "v(xdut.g1b) - v(xdut.g1a)", "e2_loop": "v(xdut.nt) - v(xdut.ea)",
+}
+CIRCUIT.update({f"i_mp{k}": f"@m.xdut.xmir.xmc{k}.{MIRROR_DEV}[id]" for k in range(1, 8)})
+
+
+def circuit_lines(settle: bool) -> tuple[list[str], list[str]]:
+    """Lines to save before the sweep and to print after each point ('mbp T values')."""
+    names = list(CIRCUIT)
+    probes = [e for e in CIRCUIT.values() if e.startswith("@")]
+    before = ["save all " + " ".join(probes)] if settle else []
+    after = []
+    for k, name in enumerate(names):
+        expr = CIRCUIT[name]
+        if settle:
+            after += [f"  let mbq = {expr}", f"  let mbp_{k} = mbq[n]"]
+        else:
+            after += [f"  let mbp_{k} = {expr}"]
+    after += ['  echo "mbp $t ' + " ".join(f"$&mbp_{k}" for k in range(len(names))) + '"']
+    return before, after
+
+
+def circuit_deck(code: int, temps: list[float], nodesets: list[str] = (), settle: bool = False) -> str:
+    """The tc bench's deck with the operating point's nodes and currents printed too."""
+    text = tcbench.deck(code, temps, nodesets, settle)
+    before, after = circuit_lines(settle)
+    lines = text.splitlines()
+    tcp = [i for i, line in enumerate(lines) if line.lstrip().startswith('echo "tcp ')]
+    loop = [i for i, line in enumerate(lines) if line.startswith("foreach t ")]
+    if len(tcp) != 1 or len(loop) != 1:
+        raise BenchError("the tc bench's deck changed shape: no single 'tcp' line in one loop")
+    lines[tcp[0] + 1:tcp[0] + 1] = after
+    lines[loop[0]:loop[0]] = before
+    return "\n".join(lines) + "\n"
+
+
+def rows(log: str, tag: str, width: int, points: int, may_fail: bool = False) -> np.ndarray:
+    """The 'tag T v1 .. vwidth' lines of a log as a table; a point that holds only its
+    temperature (a failed op) is NaN when may_fail, any other short line is an error."""
+    found = [line.split()[1:] for line in log.splitlines() if line.startswith(tag + " ")]
+    if may_fail:
+        found = [r + ["nan"] * width if len(r) == 1 else r for r in found]
+    try:
+        table = np.array(found, dtype=float)
+    except ValueError:
+        raise BenchError(f"an unreadable '{tag}' line") from None
+    if table.shape != (points, width + 1):
+        raise BenchError(f"expected {points} '{tag}' lines of {width + 1} values, found "
+                         f"{table.shape}")
+    if not may_fail and not np.isfinite(table).all():
+        raise BenchError(f"a '{tag}' value is not a number")
+    return table
+
+
+def whole_circuit(folder: Path) -> dict:
+    """Reading, pick and the sweep at the picked code, as the tc bench does them, with each
+    temperature's operating point as arrays named as CIRCUIT."""
+    ladder = trim.read_ladder()
+    read = tcbench.simulate(folder, "mb_read", tcbench.deck(trim.DEFAULT_CODE, [tcbench.T_TRIM]), 1)
+    tcbench.check_on(read, "reading at code 32")
+    reading = float(read[0, 1])
+    code = trim.pick_code(reading, ladder)
+    nodesets = tcbench.nodesets_from(folder / "op.dat")
+    temps = sorted(set(np.arange(tcbench.T_LO, tcbench.T_HI + 1, tcbench.T_STEP).tolist())
+                   | {tcbench.T_TRIM})
+    width = len(CIRCUIT)
+    sweep = tcbench.simulate(folder, "mb_sweep", circuit_deck(code, temps, nodesets),
+                             len(temps), op_may_fail=True)
+    ops = rows((folder / "mb_sweep.log").read_text(), "mbp", width, len(temps), may_fail=True)
+    bad = tcbench.off_points(sweep) | np.isnan(ops).any(axis=1)
+    redo = [t for t, b in zip(temps, bad) if b]
+    if redo:
+        settled = tcbench.simulate(folder, "mb_settle", circuit_deck(code, redo, settle=True), len(redo))
+        ops_settled = rows((folder / "mb_settle.log").read_text(), "mbp", width, len(redo))
+        for row, op in zip(settled, ops_settled):
+            sweep[temps.index(row[0])] = row
+            ops[temps.index(op[0])] = op
+    tcbench.check_on(sweep, f"sweep at code {code}")
+    if not np.allclose(sweep[:, 0], ops[:, 0]) or not np.isfinite(ops).all():
+        raise BenchError("the sweep's operating points do not line up with its temperatures")
+    op = {name: ops[:, k + 1] for k, name in enumerate(CIRCUIT)}
+    for k in range(1, 8):
+        op[f"i_mp{k}"] = source_current(op[f"i_mp{k}"])
+    if not np.allclose(op["i_mp1"], op["i_core"], rtol=1e-3, atol=0):
+        raise BenchError("the mirror's probe of MP1 disagrees with the core's ammeter")
+    return {"reading": reading, "code": code, "temps": temps, "points_by_transient": len(redo),
+            "nodesets": nodesets,
+            "vref": sweep[:, 1], "iref": sweep[:, 2], "op": op}
+
+
+def source_current(i_drain) -> np.ndarray:
+    """A pfet's current out of its drain: the kit's pfet reports id positive for it (as
+    the core's ammeter reads MP1); an output that sinks current is an error."""
+    i = np.asarray(i_drain, dtype=float)
+    if not np.all(i > 0):
+        raise BenchError("a mirror output carries no current out of its drain")
+    return i
+
+
+# ---- the block benches ---------------------------------------------------------------
+def held(name: str, node: str, key: str, kind: str = "v") -> tuple[str, str, str, str]:
+    """A source (a B source) that holds node at the operating point's key: a voltage, or
+    with kind 'i' a current out of node."""
+    return name, node, key, kind
+
+
+def bits(code: int) -> list[int]:
+    return [(code >> b) & 1 for b in range(6)]
+
+
+def op1_bench() -> tuple[list[str], list[tuple]]:
+    """OP1: its cell and the core's pair; G1B follows G1A by FEEDBACK (GP's target - GP)."""
+    lines = [
+        "* ---- op1: the core's pair (G1A, G1B from sources) and the cell; the mirror as its load",
+        "xo1core VDD 0 o1_ea o1_eb o1_nt o1_vref TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 o1_tapo o1_ear "
+        "o1_g1a o1_g1b o1_d1a o1_d1b o1_s1 core",
+        "xo1 VDD 0 o1_nbt o1_ibn VDD o1_d1a o1_d1b o1_s1 o1_gp op1",
+        "xo1mir VDD 0 0 VDD o1_gp o1_gn o1_vc o1_ea o1_eb o1_nt o1_vref o1_iref o1_ib o1_ibn mirror",
+        f"eo1_fb o1_g1b o1_g1a o1_gpref o1_gp {FEEDBACK:g}",
+    ]
+    sources = [held("bo1_g1a", "o1_g1a", "g1a"), held("bo1_gpref", "o1_gpref", "gp"),
+               held("bo1_nbt", "o1_nbt", "nbt"), held("bo1_ibn", "o1_ibn", "ibn"),
+               held("bo1_gn", "o1_gn", "gn"), held("bo1_vc", "o1_vc", "vc"),
+               held("bo1_ea", "o1_ea", "ea"), held("bo1_eb", "o1_eb", "eb"),
+               held("bo1_nt", "o1_nt", "nt"), held("bo1_vref", "o1_vref", "vref"),
+               held("bo1_iref", "o1_iref", "iref_v"), held("bo1_ib", "o1_ib", "ib"),
+               held("bo1_inj", "o1_gp", "i_inj", "i")]
+    return lines, sources
+
+
+def op2_bench() -> tuple[list[str], list[tuple]]:
+    """OP2: NT follows INN (EA) by FEEDBACK (GN's target - GN); the mirror as its load."""
+    lines = [
+        "* ---- op2: the cell, NT driven from INN; the mirror as its load",
+        "xo2 VDD 0 o2_nb o2_inn o2_nt o2_gn op2",
+        "xo2mir VDD 0 0 VDD o2_gp o2_gn o2_vc o2_inn o2_eb o2_ntm o2_vref o2_iref o2_ib o2_ibn mirror",
+        f"eo2_fb o2_nt o2_inn o2_gnref o2_gn {FEEDBACK:g}",
+    ]
+    sources = [held("bo2_inn", "o2_inn", "ea"), held("bo2_gnref", "o2_gnref", "gn"),
+               held("bo2_nb", "o2_nb", "nb"), held("bo2_gp", "o2_gp", "gp"),
+               held("bo2_vc", "o2_vc", "vc"), held("bo2_eb", "o2_eb", "eb"),
+               held("bo2_ntm", "o2_ntm", "nt"), held("bo2_vref", "o2_vref", "vref"),
+               held("bo2_iref", "o2_iref", "iref_v"), held("bo2_ib", "o2_ib", "ib"),
+               held("bo2_ibn", "o2_ibn", "ibn"), held("bo2_inj", "o2_gn", "i_injn", "i")]
+    return lines, sources
+
+
+def mirror_bench() -> tuple[list[str], list[tuple]]:
+    lines = ["* ---- mirror: gates driven, every output held",
+             "xmi VDD 0 0 VDD mi_gp mi_gn mi_vc mi_ea mi_eb mi_nt mi_vref mi_iref mi_ib mi_ibn mirror"]
+    sources = [held(f"bmi_{n}", f"mi_{n}", k) for n, k in
+               [("gp", "gp"), ("gn", "gn"), ("vc", "vc"), ("ea", "ea"), ("eb", "eb"), ("nt", "nt"),
+                ("vref", "vref"), ("iref", "iref_v"), ("ib", "ib"), ("ibn", "ibn")]]
+    return lines, sources
+
+
+def pnp_bench() -> list[str]:
+    lines = ["* ---- pnp: one unit, and eight separate units in parallel, at each current"]
+    for j, i in enumerate(I_A):
+        lines += [f"xpu{j} 0 0 pu{j} {PNP}", f"ipu{j} 0 pu{j} dc {i:g}"]
+        lines += [f"xpa{j}_{u} 0 0 pa{j} {PNP}" for u in range(ARRAY)]
+        lines += [f"ipa{j} 0 pa{j} dc {i:g}"]
+    return lines
+
+
+def unit_bench() -> list[str]:
+    lines = ["* ---- unit: a string of separate units from a current source"]
+    nodes = [f"ru{u}" for u in range(STRING)] + ["0"]
+    lines += [f"xru{u} {nodes[u]} {nodes[u + 1]} 0 {UNIT}" for u in range(STRING)]
+    return lines + [f"iru 0 ru0 dc {I_STRING:g}"]
+
+
+# the copy ratios: (output, reference, nominal); printed less their nominal, for digits
+RATIOS = {"r_mirror": (1, 2, 1.0), "m4": (4, 2, 1.0), "m5": (5, 3, 1.0), "m6": (6, 2, 1.3),
+          "m7": (7, 3, 0.9)}
+MIRROR_PROBE = "@m.xmi.xmc{k}." + MIRROR_DEV + "[id]"
+BLOCK_COLUMNS = (["e1", "gp", "e2", "gn"] + [f"i_mp{k}" for k in range(1, 8)]
+                 + [f"d_{r}" for r in RATIOS]
+                 + [f"vbe_u{j}" for j in range(len(I_A))] + [f"vbe_a{j}" for j in range(len(I_A))]
+                 + [f"r_drop{u}" for u in range(STRING)])
+BLOCK_EXPR = (["v(o1_g1b) - v(o1_g1a)", "v(o1_gp)", "v(o2_nt) - v(o2_inn)", "v(o2_gn)"]
+              + [MIRROR_PROBE.format(k=k) for k in range(1, 8)]
+              + [f"{MIRROR_PROBE.format(k=a)} / {MIRROR_PROBE.format(k=b)} - {n:g}"
+                 for a, b, n in RATIOS.values()]
+              + [f"v(pu{j})" for j in range(len(I_A))] + [f"v(pa{j})" for j in range(len(I_A))]
+              + [f"v(ru{u}) - v(ru{u + 1})" for u in range(STRING - 1)] + [f"v(ru{STRING - 1})"])
+
+
+# the whole circuit's instances and nets as each block bench names them
+INSTANCES = {"xop1": ["xo1"], "xop2": ["xo2"], "xmir": ["xo1mir", "xo2mir", "xmi"],
+             "xcore": ["xo1core"]}
+NETS = {"gp": ["o1_gp"], "g1b": ["o1_g1b", "o1_tapo"], "g1a": ["o1_ear"], "d1a": ["o1_d1a"],
+        "d1b": ["o1_d1b"], "s1": ["o1_s1"], "gn": ["o2_gn"], "nt": ["o2_nt"]}
+
+
+def bench_nodesets(nodesets: list[str]) -> list[str]:
+    """The whole circuit's 'v(xdut.NODE)=value' nodesets renamed to the block benches' nodes."""
+    out = []
+    for item in nodesets:
+        m = re.fullmatch(r"v\(xdut\.([^)]+)\)=(\S+)", item)
+        if not m:
+            continue
+        path, value = m.groups()
+        head, _, rest = path.partition(".")
+        if rest and head in INSTANCES:
+            out += [f"v({inst}.{rest})={value}" for inst in INSTANCES[head]]
+        elif not rest and head in NETS:
+            out += [f"v({net})={value}" for net in NETS[head]]
+    return out
+
+
+def value_at(op: dict, key: str, k: int) -> float:
+    value = float(op[key][k])
+    if not np.isfinite(value):
+        raise BenchError(f"the operating point has no {key} at point {k}")
+    return value
+
+
+def segments(temps: list[float], t_ref: float) -> list[tuple[float, float, int]]:
+    """The temperatures as runs (start, step, count) that leave t_ref outwards: an op at
+    t_ref, a dc sweep down from below it, one up from above it."""
+    below = sorted((t for t in temps if t < t_ref), reverse=True)
+    above = sorted(t for t in temps if t > t_ref)
+    runs = [(t_ref, 0.0, 1)] if t_ref in temps else []
+    for side in (below, above):
+        if not side:
+            continue
+        steps = np.diff(side) if len(side) > 1 else np.array([0.0])
+        if not np.allclose(steps, steps[0]):
+            raise BenchError(f"temperatures {side} are not evenly spaced")
+        runs.append((side[0], float(steps[0]), len(side)))
+    if sum(n for _, _, n in runs) != len(set(temps)):
+        raise BenchError(f"temperatures {temps} do not split into runs")
+    return runs
+
+
+def held_source(name: str, node: str, kind: str, temps: list[float], values) -> str:
+    """A source at the operating point, as a table on the temperature when there are several."""
+    if len(temps) == 1:
+        expr = f"{float(values[0]):.9g}"
+    else:
+        expr = "pwl(temper, " + ", ".join(f"{t:g}, {float(v):.9g}" for t, v in zip(temps, values)) + ")"
+    return f"{name} {node} 0 {kind} = {expr}"
+
+
+def block_deck(header: str, op: dict, temps: list[float], code: int, nodesets: list[str]) -> str:
+    """One deck of the five block benches, the held sources following each temperature's
+    operating point: an op at 27 C from the whole circuit's nodesets there, then dc sweeps
+    of the temperature away from it; prints 'mbb T BLOCK_COLUMNS'."""
+    parts = [op1_bench(), op2_bench(), mirror_bench()]
+    sources = [s for _, group in parts for s in group]
+    includes = [header, env("SIGNOFF_NETLIST")]
+    includes += [str(ROOT / "blocks" / f"{cell}.spice") for cell in tcbench.OTHER_CELLS]
+    lines = [f"* micvref model bench: block benches at code {code}, {min(temps):g}..{max(temps):g} C"]
+    lines += [f'.include "{path}"' for path in includes]
+    lines += ["vdd VDD 0 {vdd}"]
+    lines += [f"vtrim{b} TRIM{b} 0 dc {{vdd*{bit}}}" for b, bit in enumerate(bits(code))]
+    for text, _ in parts:
+        lines += text
+    for name, node, key, kind in sources:
+        values = [value_at(op, key, k) for k in range(len(temps))]
+        lines += [held_source(name, node, kind, temps, values)]
+    lines += pnp_bench() + unit_bench()
+    lines += [f".nodeset {n}" for n in bench_nodesets(nodesets)]
+    probes = [MIRROR_PROBE.format(k=k) for k in range(1, 8)]
+    # Newton, gmin stepping, source stepping; the 2 ns transient op that ngspice then falls
+    # back to fails, and so does the run
+    lines += [".control", "set num_threads=1", f"option reltol={RELTOL:g}", "optran 1 1 1 1n 2n 0",
+              "save all " + " ".join(probes)]
+    for start, step, count in segments(temps, tcbench.T_TRIM):
+        if count == 1:
+            lines += [f"option temp={start:g}", "op"]
+        else:
+            # each sweep starts from an op at 27 C, not from where the last one ended
+            lines += [f"option temp={tcbench.T_TRIM:g}", "op",
+                      f"dc temp {start:g} {start + step * (count - 1):g} {step:g}"]
+        lines += [f"let mbb_{c} = {e}" for c, e in enumerate(BLOCK_EXPR)]
+        echo = " ".join(f"$&mbx_{c}" for c in range(len(BLOCK_EXPR)))
+        if count == 1:
+            lines += [f"let mbx_{c} = mbb_{c}" for c in range(len(BLOCK_EXPR))]
+            lines += [f'echo "mbb {start:g} {echo}"']
+            continue
+        lines += ["let mbk = 0", "while mbk < length(mbb_0)", f"  let mbt = {start:g} + {step:g} * mbk"]
+        lines += [f"  let mbx_{c} = mbb_{c}[mbk]" for c in range(len(BLOCK_EXPR))]
+        lines += [f'  echo "mbb $&mbt {echo}"', "  let mbk = mbk + 1", "end"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(folder: Path, name: str, text: str, points: int) -> np.ndarray:
+    """A deck's 'mbb' table; a failed run, an error in its log or a missing line is an error."""
+    (folder / f"{name}.sp").write_text(text)
+    res = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                         text=True, timeout=3600)
+    log = res.stdout + res.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = tcbench.ERROR.search(log)
+    if res.returncode != 0 or bad:
+        why = bad.group(0).strip() if bad else f"exit code {res.returncode}"
+        raise BenchError(f"ngspice failed in {name}: {why}; see {folder / (name + '.log')}")
+    try:
+        table = rows(log, "mbb", len(BLOCK_COLUMNS), points)
+    except BenchError as exc:
+        raise BenchError(f"{name}: {exc}") from None
+    return table[np.argsort(table[:, 0], kind="stable")]
+
+
+def with_mismatch(header: str, seed: int) -> str:
+    """The corner's header with the kit's mismatch on and the given seed."""
+    text, n = re.subn(r"(?im)^(\.param\s+MC_MM_SWITCH\s*=\s*)0\b", r"\g<1>1", header)
+    if n != 1:
+        raise BenchError(f"the header sets MC_MM_SWITCH=0 {n} times, not once")
+    text, n = re.subn(r"(?im)^(\.options?\b.*?\bseed\s*=\s*)\d+", rf"\g<1>{seed}", text)
+    if n == 0:
+        text += f".option seed={seed}\n"
+    elif n > 1:
+        raise BenchError("the header sets the seed more than once")
+    return text
+
+
+def block_figures(table: np.ndarray) -> dict:
+    """The model's quantities from a table of BLOCK_COLUMNS, one row a point."""
+    col = {c: table[:, k + 1] for k, c in enumerate(BLOCK_COLUMNS)}
+    mp = {k: source_current(col[f"i_mp{k}"]) for k in range(1, 8)}
+    drops = [col[f"r_drop{u}"] for u in range(STRING)]
+    return {
+        "e1": col["e1"], "e2": col["e2"], "gp": col["gp"], "gn": col["gn"],
+        **{r: n + col[f"d_{r}"] for r, (_, _, n) in RATIOS.items()},
+        "i_mp": mp,
+        "vbe_unit": [col[f"vbe_u{j}"] for j in range(len(I_A))],
+        "vbe_array": [col[f"vbe_a{j}"] for j in range(len(I_A))],
+        "unit_ohm_each": np.array(drops) / I_STRING,
+    }
+
+
+def mirror_ratios(i: dict) -> dict:
+    """The model's copy ratios from I(MP1)..I(MP7)."""
+    return {r: i[a] / i[b] for r, (a, b, _) in RATIOS.items()}
+
+
+def check_balance(fig: dict, op: dict) -> None:
+    """Each op-amp's output within BALANCE_V of the circuit's: in its linear range."""
+    for out in ("gp", "gn"):
+        miss = np.abs(fig[out] - np.asarray(op[out]))
+        if not np.all(miss <= BALANCE_V):
+            raise BenchError(f"{out} did not reach the circuit's value in the block bench "
+                             f"(off by {np.nanmax(miss) * 1e3:.3g} mV)")
+
+
+def sample_sigma(values) -> float:
+    """Sample standard deviation (N - 1); fewer than two or non-finite values are an error."""
+    v = np.asarray(values, dtype=float)
+    if v.size < 2 or not np.isfinite(v).all():
+        raise BenchError(f"a sigma needs two or more finite values, got {v.tolist()}")
+    return float(np.std(v, ddof=1))
+
+
+def pooled_sigma(groups) -> float:
+    """One sigma from several instances' samples, each about its own mean (rows = instances)."""
+    g = np.asarray(groups, dtype=float)
+    if g.ndim != 2 or g.shape[1] < 2 or not np.isfinite(g).all():
+        raise BenchError("a pooled sigma needs two or more finite samples of each instance")
+    dev = g - g.mean(axis=1, keepdims=True)
+    return float(np.sqrt((dev ** 2).sum() / (g.shape[0] * (g.shape[1] - 1))))
+
+
+def sigmas(samples: list[dict]) -> dict:
+    """The model's sigma block from the block figures of each seed (one point each)."""
+    one = lambda key: np.array([s[key][0] for s in samples])
+    rel = lambda key: sample_sigma(one(key)) / abs(float(np.mean(one(key))))
+    units = np.array([s["unit_ohm_each"][:, 0] for s in samples]).T
+    vbe = np.array([[s["vbe_unit"][j][0] for s in samples] for j in range(len(I_A))])
+    out = {"op1_vos_v": sample_sigma(one("e1")), "op2_vos_v": sample_sigma(one("e2")),
+           "unit_rel": pooled_sigma(units / units.mean(axis=1, keepdims=True)),
+           "vbe_unit_v": pooled_sigma(vbe)}
+    out.update({f"{k}_rel": rel(k) for k in ("r_mirror", "m4", "m5", "m6", "m7")})
+    if not all(v > 0 for v in out.values()):
+        raise BenchError(f"a sigma is zero: the mismatch did not take ({out})")
+    return out
+
+
+def core_gen():
+    spec = importlib.util.spec_from_file_location("core_gen", ROOT / "blocks" / "core_gen.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run(folder: Path) -> tuple[dict, dict]:
+    """The model's parameters, and the whole circuit's own offsets and ratio to check the
+    block benches against."""
+    folder = Path(folder)
+    header_path = Path(env("SIGNOFF_HEADER"))
+    header = header_path.read_text()
+    circ = whole_circuit(folder)
+    op, temps, code, nodesets = circ["op"], circ["temps"], circ["code"], circ["nodesets"]
+    table = run_deck(folder, "mb_blocks", block_deck(str(header_path), op, temps, code, nodesets),
+                     len(temps))
+    if not np.allclose(table[:, 0], temps):
+        raise BenchError("the block benches' temperatures do not line up with the sweep's")
+    fig = block_figures(table)
+    check_balance(fig, op)
+
+    k27 = temps.index(tcbench.T_TRIM)
+    op27 = {key: np.asarray(v)[[k27]] for key, v in op.items()}
+    samples = []
+    for seed in SEEDS:
+        path = folder / f"mb_header_seed{seed}.spice"
+        path.write_text(with_mismatch(header, seed))
+        deck = block_deck(str(path), op27, [tcbench.T_TRIM], code, nodesets)
+        sample = block_figures(run_deck(folder, f"mb_seed{seed}", deck, 1))
+        check_balance(sample, op27)
+        samples.append(sample)
+
+    gen = core_gen()
+    params = {
+        "corner": env("SIGNOFF_CORNER"), "vdd": float(env("SIGNOFF_VDD")),
+        "temps_c": [float(t) for t in temps],
+        "r1_units": [float(x) for x in gen.taps()][::-1],
+        "r2_units": float(gen.value(gen.R2)), "r3_units": float(gen.value(gen.R3)),
+        "unit_ohm": fig["unit_ohm_each"].mean(axis=0).tolist(),
+        "pnp": {"i_a": I_A,
+                "vbe_unit_v": [v.tolist() for v in fig["vbe_unit"]],
+                "vbe_array_v": [v.tolist() for v in fig["vbe_array"]]},
+        "op1_vos_v": fig["e1"].tolist(), "op2_vos_v": fig["e2"].tolist(),
+        **{k: fig[k].tolist() for k in RATIOS},
+        "sigma": {"seeds": SEEDS, **sigmas(samples)},
+        "transistors": {"reading_v": circ["reading"], "code": code,
+                        "vref_v": circ["vref"].tolist(), "iref_a": circ["iref"].tolist()},
+    }
+    (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
+    check = {"e1": op["e1_loop"], "e2": op["e2_loop"],
+             "r_mirror": mirror_ratios({k: op[f"i_mp{k}"] for k in range(1, 8)})["r_mirror"],
+             "points_by_transient": circ["points_by_transient"]}
+    return params, check
+
+
+def measure(folder: Path) -> dict:
+    """The model's parameters at this corner (also written to folder/model_params.json)."""
+    return run(folder)[0]
+
+
+def figures(p: dict, check: dict) -> dict:
+    k = p["temps_c"].index(float(tcbench.T_TRIM))
+    s, vbe, arr = p["sigma"], p["pnp"]["vbe_unit_v"][1], p["pnp"]["vbe_array_v"][1]
+    worst = lambda name, key: float(np.max(np.abs(np.asarray(p[key]) - check[name])))
+    return {
+        "reading_mv": p["transistors"]["reading_v"] * 1e3,
+        "trim_code": p["transistors"]["code"],
+        "e1_27_uv": p["op1_vos_v"][k] * 1e6,
+        "e2_27_uv": p["op2_vos_v"][k] * 1e6,
+        "e1_vs_circuit_uv": worst("e1", "op1_vos_v") * 1e6,
+        "e2_vs_circuit_uv": worst("e2", "op2_vos_v") * 1e6,
+        "r_mirror_27": p["r_mirror"][k],
+        "r_mirror_vs_circuit_ppm": worst("r_mirror", "r_mirror") * 1e6,
+        "m4_27": p["m4"][k], "m5_27": p["m5"][k], "m6_27": p["m6"][k], "m7_27": p["m7"][k],
+        "unit_ohm_27": p["unit_ohm"][k],
+        "vbe_unit_2u_27_mv": vbe[k] * 1e3,
+        "dvbe_2u_27_mv": (vbe[k] - arr[k]) * 1e3,
+        "sigma_e1_mv": s["op1_vos_v"] * 1e3, "sigma_e2_mv": s["op2_vos_v"] * 1e3,
+        "sigma_unit_pct": s["unit_rel"] * 100, "sigma_vbe_mv": s["vbe_unit_v"] * 1e3,
+        "sigma_r_mirror_pct": s["r_mirror_rel"] * 100, "sigma_m4_pct": s["m4_rel"] * 100,
+        "sigma_m5_pct": s["m5_rel"] * 100, "sigma_m6_pct": s["m6_rel"] * 100,
+        "sigma_m7_pct": s["m7_rel"] * 100,
+        "points_by_transient": check["points_by_transient"],
+    }
+
+
+def main() -> int:
+    from micvref.figures import report
+    return report(lambda: figures(*run(Path(env("SIGNOFF_DIR")))),
+                  (BenchError, trim.TrimError, subprocess.TimeoutExpired, OSError, ValueError),
+                  "model bench")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

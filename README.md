@@ -115,13 +115,15 @@ Other targets:
 
     make sim BENCH=loop CORNER=ss TEMP=-40   # any bench, corner (tt, ss or ss_cold, ff or ff_hot), temperature
     make tables                              # gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt (build/tables)
-    make trim VREF=0.9871                    # the production pick from one reading at code 32, 27 C
+    make trim VREF=0.9871                    # the production pick from one reading at code 32, 27 C, and the
+                                             # model's 3-sigma band after trim (from the last make test)
     make ladder                              # regenerates micvref/ladder.csv from the trim bench at tt
     make mc                                  # the two mismatch rows that CI leaves out for its time (below)
     make readme                              # the table above and the plots in doc/ from the last sign-off run
     make layout                              # the core's GDS from layout/core.py, then signoff run signoff/core.toml
     make layout-png                          # doc/core-layout.png from that GDS
-    make model | datasheet                   # not built yet (signoff/pending)
+    make model                               # the error model at the three corners and its budget tables
+    make datasheet                           # doc/datasheet.md and its plots from the last make test
 
 ## Sign-off
 
@@ -140,7 +142,8 @@ everything that failed is on the pending list.
     layout/    core.py (the core's GDS, with the kit's pnp cell read from $PDK_ROOT), pex.py
                (the extraction the benches simulate), plot.py (doc/core-layout.png)
     benches/   one ngspice deck a bench; benches/blocks/ the cells' own benches
-    micvref/   Python: tables, trim (product code), ladder, the benches' post scripts, readme
+    micvref/   Python: tables, trim (product code), ladder, the benches' post scripts, model
+               (the error model) and modelbench (its block benches), noise, readme, datasheet
     signoff/   micvref.toml and core.toml (each includes its locked limits), mc.toml, pending
     tests/     pytest
     doc/       design_review.rst (the review table), design-notes.md, plots

@@ -334,3 +334,38 @@ minutes on 8 cores beside other simulations): 249 x 327 um, 81 223 um2; DRC zero
     (50 ns in the project's init) gave the same operating point at tt in a third of the
     time, but at ss_cold -40 C the loop bench and the vref bench stopped with "timestep too
     small". Not taken; the CI aim of 30 minutes is not met.
+
+## The error and noise model
+
+`micvref/model.py` (the equations, one function a term, the trim and the residual) takes its
+parameters from `micvref/modelbench.py` (block benches at the corner); the command bench
+`model` runs both and compares with the whole circuit at its picked code. Figures from
+`signoff sim build/helperB.toml model --corner C --samples 0` (the project's configuration
+with the model bench; run on the design of d864fa8):
+
+| Corner | agree_mv | residual 3-sigma % | OP1 | OP2 | resistors | mirror | pnp | nominal |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.156 | 0.812 | 0.742 | 0.529 | 0.476 | 0.614 | 0.444 | 0.361 |
+| ss_cold | 0.116 | 0.931 | 0.881 | 0.639 | 0.592 | 0.728 | 0.565 | 0.393 |
+| ff_hot | 0.161 | 0.790 | 0.728 | 0.517 | 0.472 | 0.580 | 0.452 | 0.446 |
+
+Each term's column is the residual with that term alone drawn (it includes the nominal
+curvature and the half step, so the columns do not add). Sigmas at 27 C from 20 seeded
+mismatch runs of the block benches (tt): OP1 0.481 mV, OP2 1.688 mV, resistor unit
+0.361 %, pnp unit Vbe 70 uV, MP1/MP2 0.274 %, MP4/MP1 0.312 %.
+
+53. **One operating point a temperature hung the block benches** (more than 10 minutes at
+    tt, NaN at most temperatures and "timestep too small"): signoff's transient fallback
+    ran 300 us for each point. Fix: the held sources are tables on the temperature; one op
+    at 27 C from the whole circuit's nodesets, then dc temperature sweeps down and up from
+    it, with the deck's own `optran 1 1 1 1n 2n 0`. A corner takes about 4 minutes.
+54. **The model has no leakage term**: the tree's junction leakage at 125 C and the replica
+    on VREF cancel in the transistors (agreement 0.16 mV at ff_hot), so the model leaves
+    both out. The planted fault `leak_replica_doubled` (the replica at 40 devices) puts
+    the transistors 5.8 mV below the model at tt and fails `model_agreement`.
+55. **VREF's 0.1-10 Hz noise is 496 uVpp at tt** (75.2 uV rms, `signoff sim build/helperC.toml
+    noise --corner tt`), against the architecture's design target of 100 uVpp: 99.9 % of
+    the band is the pnp model's flicker noise (Q1 60 %, each array unit 3.3 %); the poly
+    resistors make the expected thermal noise (R3 186 nV rms over the band) and 0.007 %
+    of it. The figure is reported (stretch row `noise_0p1_10hz`); lowering it needs larger
+    or more pnp units, not built.
