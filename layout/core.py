@@ -185,19 +185,10 @@ def pnp_block(s: Shapes, cell_ref, refs, x, y, ea, e8, vss):
     return pins, (x, y, x + 3 * p - 0.6, top + 0.8)
 
 
-def ptap_strip(s: Shapes, x0, x1, y):
-    """A substrate tie along the row's bottom, on met1; its VSS pin at the left end."""
+def tap_strip(s: Shapes, x0, x1, y, implant=PSDM):
+    """A tie along the row's bottom, on met1: psdm for the substrate, nsdm in an nwell."""
     s.rect(TAP, x0, y, x1, y + 0.41)
-    s.rect(PSDM, x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.535)
-    s.contacts(LICON, 0.17, 0.17, x0 + 0.12, y + 0.12, x1 - 0.12, y + 0.29)
-    s.rect(LI, x0, y + 0.04, x1, y + 0.37)
-    s.contacts(MCON, 0.17, 0.19, x0 + 0.12, y + 0.12, x1 - 0.12, y + 0.29)
-    s.rect(MET1, x0, y + 0.05, x1, y + 0.36)
-
-
-def ntap_strip(s: Shapes, x0, x1, y):
-    s.rect(TAP, x0, y, x1, y + 0.41)
-    s.rect(NSDM, x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.535)
+    s.rect(implant, x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.535)
     s.contacts(LICON, 0.17, 0.17, x0 + 0.12, y + 0.12, x1 - 0.12, y + 0.29)
     s.rect(LI, x0, y + 0.04, x1, y + 0.37)
     s.contacts(MCON, 0.17, 0.19, x0 + 0.12, y + 0.12, x1 - 0.12, y + 0.29)
@@ -243,10 +234,10 @@ class Row:
 
     def close(self):
         if self.kind == "n":
-            ptap_strip(self.s, 0.0, self.x, 0.0)
+            tap_strip(self.s, 0.0, self.x, 0.0)
             self.pins.append(("VSS", 0.5, 0.2))
         elif self.kind == "p":
-            ntap_strip(self.s, 0.3, self.x, 0.3)
+            tap_strip(self.s, 0.3, self.x, 0.3, NSDM)
             self.s.rect(NWELL, 0.0, 0.0, self.x + 0.3, self.top + 0.2)
             self.pins.append(("VDD", 0.8, 0.5))
         elif self.kind == "r":

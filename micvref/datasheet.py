@@ -19,6 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from micvref import trim  # noqa: E402
+from micvref.readme import row_values  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
@@ -82,6 +83,15 @@ def report(run: Path) -> dict:
 
 # ---- plots ------------------------------------------------------------------------------
 
+def save(fig, ax, name: str) -> str:
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(DOC / name, dpi=80)
+    plt.close(fig)
+    return name
+
+
 def plot_psrr(run: Path) -> str:
     fig, ax = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
@@ -91,12 +101,7 @@ def plot_psrr(run: Path) -> str:
         d = np.loadtxt(path, skiprows=1)
         ax.semilogx(d[:, 0], d[:, 1], label=corner)
     ax.set(xlabel="frequency (Hz)", ylabel="PSRR (dB)", title="VDD to VREF, code 32, 10 pF")
-    ax.grid(True, which="both", alpha=0.3)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(DOC / "ds_psrr.png", dpi=80)
-    plt.close(fig)
-    return "ds_psrr.png"
+    return save(fig, ax, "ds_psrr.png")
 
 
 def plot_noise(run: Path) -> str:
@@ -108,12 +113,7 @@ def plot_noise(run: Path) -> str:
     ax.loglog(d[:, 0], d[:, 1] * 1e9)
     ax.axvspan(0.1, 10, alpha=0.15, label="0.1-10 Hz")
     ax.set(xlabel="frequency (Hz)", ylabel="nV/sqrt(Hz)", title="VREF noise density at tt (estimate from .noise)")
-    ax.grid(True, which="both", alpha=0.3)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(DOC / "ds_noise.png", dpi=80)
-    plt.close(fig)
-    return "ds_noise.png"
+    return save(fig, ax, "ds_noise.png")
 
 
 def plot_budget(shares: dict[str, float]) -> str:
@@ -129,18 +129,6 @@ def plot_budget(shares: dict[str, float]) -> str:
 
 
 # ---- the text ---------------------------------------------------------------------------
-
-def row_values(run: Path) -> dict[str, list[tuple[str, float]]]:
-    import csv
-    out: dict[str, list[tuple[str, float]]] = {}
-    with open(run / "spec" / "values.csv") as f:
-        for rec in csv.DictReader(f):
-            try:
-                out.setdefault(rec["row"], []).append((rec["where"], float(rec["value"])))
-            except ValueError:
-                continue
-    return out
-
 
 def mmm(vals: list[tuple[str, float]]) -> tuple[float, float, float]:
     if not vals:

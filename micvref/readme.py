@@ -56,16 +56,22 @@ def worst(row: dict, values: list[tuple[str, float]]) -> tuple[str, float] | Non
     return max(values, key=lambda v: abs(v[1] - mid))
 
 
-def table(run: Path) -> str:
-    report = json.loads((run / "report.json").read_text())
-    status = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
-    figures: dict[str, list[tuple[str, float]]] = {}
+def row_values(run: Path) -> dict[str, list[tuple[str, float]]]:
+    """Each row's values from the run's spec/values.csv, as (where, value)."""
+    out: dict[str, list[tuple[str, float]]] = {}
     with open(run / "spec" / "values.csv") as f:
         for rec in csv.DictReader(f):
             try:
-                figures.setdefault(rec["row"], []).append((rec["where"], float(rec["value"])))
+                out.setdefault(rec["row"], []).append((rec["where"], float(rec["value"])))
             except ValueError:
                 continue
+    return out
+
+
+def table(run: Path) -> str:
+    report = json.loads((run / "report.json").read_text())
+    status = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
+    figures = row_values(run)
     pending = (ROOT / "signoff" / "pending").read_text() if (ROOT / "signoff" / "pending").exists() else ""
     lines = ["| Row | Figure | Limit | tt | Worst (where) | Status |", "|---|---|---|---|---|---|"]
     for row in rows_of_config():
@@ -91,13 +97,7 @@ def core_table(run: Path) -> str:
     report = json.loads((run / "report.json").read_text())
     checks = report["checks"]
     fig = report["figures"]
-    values = {}
-    with open(run / "spec" / "values.csv") as f:
-        for rec in csv.DictReader(f):
-            try:
-                values.setdefault(rec["row"], []).append((rec["where"], float(rec["value"])))
-            except ValueError:
-                continue
+    values = row_values(run)
     tc = values.get("tc_trimmed_extracted", [])
     tt = [v for w, v in tc if w.startswith("tt")]
     w = max(tc, key=lambda v: v[1]) if tc else None
