@@ -209,7 +209,11 @@ Review of the first cut as built
        ``make mc`` (``signoff/mc.toml``), outside CI.
      - Fresh-clone ``.ci/run`` on 8 cores: eb031da 1011 s, 83e4bb1 1391 s (same code), 205
        simulation runs each; the longest 5.1 minutes (``loop`` at ff_hot, -40 C, eb031da).
-     - met (the layout is not in CI yet)
+       With the drawn core, its extraction in every bench, the model and noise benches and
+       three faults: bf1245a 2878 s (micvref spec 2346 s, faults 511 s; core 7 minutes
+       beside it), 212 simulation runs; the longest 10.9 minutes (``loop`` at ss_cold,
+       -40 C: a 300 us transient operating point before each of its 12 ac sweeps).
+     - not met with the layout: 48 minutes against the 30-minute aim (design notes 52)
    * - R8
      - Supply dips and short power-down pulses were not benched; VREF overshot to 1.45 V
        after a dip at ss_cold.

@@ -66,7 +66,16 @@ def spread(values: dict[str, dict[str, float]], name: str, corners=CORNERS) -> t
 def fmt(x: float, digits: int = 4) -> str:
     if x is None or not np.isfinite(x):
         return "-"
+    if isinstance(x, int):
+        return str(x)
     return f"{x:.{digits}g}"
+
+
+def run_file(run: Path, name: str) -> Path:
+    path = run / name
+    if not path.exists():
+        raise DatasheetError(f"no {path}")
+    return path
 
 
 def commit_of(run: Path) -> str:
@@ -134,7 +143,9 @@ def mmm(vals: list[tuple[str, float]]) -> tuple[float, float, float]:
     if not vals:
         raise DatasheetError("a row has no value")
     tt = [v for w, v in vals if w.startswith("tt")]
-    return min(v for _, v in vals), (tt[0] if len(tt) == 1 else float("nan")), max(v for _, v in vals)
+    tt27 = [v for w, v in vals if w == "tt temp=27"]
+    typ = tt27[0] if tt27 else (tt[0] if len(tt) == 1 else float("nan"))
+    return min(v for _, v in vals), typ, max(v for _, v in vals)
 
 
 def line(name, cond, lo, typ, hi, unit, source):
@@ -173,9 +184,12 @@ def characteristics(mv: Path, core: Path) -> list[str]:
     out.append(line("VREF at code 0", "27 C, three corners", lo, typ, hi, "mV", f"{ext} (trim)"))
     lo, typ, hi = mmm(rows["trim_range_high"])
     out.append(line("VREF at code 63", "27 C, three corners", lo, typ, hi, "mV", f"{ext} (trim)"))
-    vref = printed(mv, "vref")
-    v = vref.get("tt", {})
-    out.append(line("IREF", "into 0.7 V, code 32, 27 C", None, v.get("iref_ua"), None, "uA", f"{ext} (vref)"))
+    iref27 = []
+    for corner in CORNERS:
+        d = np.loadtxt(run_file(mv, f"spec/tc/{corner}/tc_result.dat"))
+        iref27.append(float(d[np.argmin(np.abs(d[:, 0] - 27.0)), 2]) * 1e6)
+    out.append(line("IREF", "into 0.7 V, picked code, 27 C, three corners (follows the resistor corner)",
+                    min(iref27), iref27[0], max(iref27), "uA", f"{ext} (tc)"))
     lo, typ, hi = mmm(rows["iref_drift"])
     out.append(line("IREF drift, trimmed", "-40 to 125 C", lo, typ, hi, "ppm/C", f"{ext} (tc)"))
     lo, typ, hi = mmm(rows["iref_compliance"])
@@ -184,10 +198,12 @@ def characteristics(mv: Path, core: Path) -> list[str]:
     out.append(line("Supply current, active", "IREF into 0.7 V, tt", None, typ, None, "uA", f"{ext} (idd)"))
     lo, typ, hi = mmm(rows["ipd"])
     out.append(line("Power-down current", "PD high, ff_hot, 125 C", None, None, hi, "nA", f"{ext} (pd)"))
-    for key, name in (("wakeup_pd_release", "Wake-up from PD release"), ("wakeup_ramp_1us", "Wake-up from a 1 us supply ramp"),
-                      ("wakeup_ramp_1ms", "Wake-up from a 1 ms supply ramp"), ("wakeup_supply_dip", "Recovery from a dip to 1.3 V, 200 us")):
+    for key, name, bench in (("wakeup_pd_release", "Wake-up from PD release", "wakeup"),
+                             ("wakeup_ramp_1us", "Wake-up from a 1 us supply ramp", "wakeup"),
+                             ("wakeup_ramp_1ms", "Wake-up from a 1 ms supply ramp", "wakeup"),
+                             ("wakeup_supply_dip", "Recovery from a dip to 1.3 V, 200 us", "dip")):
         lo, typ, hi = mmm(rows[key])
-        out.append(line(name, "to 0.1 % of final, 10 pF", None, typ, hi, "us", f"{ext} (wakeup, dip)"))
+        out.append(line(name, "to 0.1 % of final, 10 pF", None, typ, hi, "us", f"{ext} ({bench})"))
     dip = printed(mv, "dip")
     lo, typ, hi = spread(dip, "dip_overshoot_mv")
     out.append(line("Overshoot after that dip", "above final", None, typ, hi, "mV", f"{ext} (dip)"))
@@ -204,16 +220,21 @@ def characteristics(mv: Path, core: Path) -> list[str]:
     lo, typ, hi = mmm(rows["pm_ntat_loop"])
     out.append(line("Phase margin, NTAT loop", "-40/27/125 C, codes 0, 32, 63", lo, typ, None, "deg", f"{ext} (loop)"))
     area = report(core)["figures"]["core.area_um2"]
-    out.append(line("Core area", "drawn core (layout/core.py)", None, area, None, "um2", "layout"))
+    out.append(line("Core area", "drawn core (layout/core.py)", None, round(area), None, "um2", "layout"))
     return out
 
 
-def trim_example() -> list[str]:
+def trim_example(mv: Path) -> list[str]:
     ladder = trim.read_ladder()
     reading = 0.9871
     code = trim.pick_code(reading, ladder)
+    band = printed(mv, "model").get("tt", {}).get("residual_3sigma_pct")
+    if band is None:
+        raise DatasheetError("the model bench printed no residual at tt")
     return [f"    make trim VREF={reading}",
-            f"    code {code} (TRIM5..TRIM0 = {code:06b}), predicted VREF {reading * ladder[code]:.5f} V"]
+            f"    code {code} (TRIM5..TRIM0 = {code:06b}), predicted VREF {reading * ladder[code]:.5f} V",
+            f"    expected after trim: VREF within +-{band * 10:.1f} mV of 1.000 V over -40 to 125 C "
+            "(3-sigma of the model at tt)"]
 
 
 def write(build: Path) -> Path:
@@ -276,7 +297,7 @@ def write(build: Path) -> Path:
         "(micvref/ladder.csv, VREF(k)/VREF(32) at tt); hold that code. A reading that no code "
         "brings within one step of 1.000 V is refused. Example:",
         "",
-        *trim_example(),
+        *trim_example(mv),
         "",
         "## Application notes",
         "",

@@ -333,7 +333,9 @@ minutes on 8 cores beside other simulations): 249 x 327 um, 81 223 um2; DRC zero
     each of its 12 ac sweeps (15 a run, 8-9 minutes a run). A 1 us step in that transient
     (50 ns in the project's init) gave the same operating point at tt in a third of the
     time, but at ss_cold -40 C the loop bench and the vref bench stopped with "timestep too
-    small". Not taken; the CI aim of 30 minutes is not met.
+    small". Not taken; the CI aim of 30 minutes is not met: the fresh-clone run of bf1245a
+    (model, noise and three faults added) took 2878 s, 212 simulation runs, the longest
+    10.9 minutes (`loop` at ss_cold, -40 C).
 
 ## The error and noise model
 
