@@ -79,6 +79,7 @@ datasheet: $(DEPS)
 # both configurations at once (the core's alone is short); its log follows the other's
 test: gds
 	$(PYTHON) -m pytest -q tests
+	@mkdir -p build/signoff; git rev-parse --short HEAD > build/signoff/commit 2>/dev/null || echo unknown > build/signoff/commit
 	@status=0; \
 	( signoff run signoff/core.toml > build/core-signoff.log 2>&1; echo $$? > build/core-signoff.rc ) & \
 	signoff run $(CONFIG) || status=$$?; wait; \

@@ -7,7 +7,6 @@ from __future__ import annotations
 
 import json
 import re
-import subprocess
 import sys
 from datetime import date
 from pathlib import Path
@@ -19,7 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from micvref import trim  # noqa: E402
-from micvref.readme import row_values  # noqa: E402
+from micvref.readme import commit_of, row_values  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
@@ -76,11 +75,6 @@ def run_file(run: Path, name: str) -> Path:
     if not path.exists():
         raise DatasheetError(f"no {path}")
     return path
-
-
-def commit_of(run: Path) -> str:
-    res = subprocess.run(["git", "-C", str(run), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    return res.stdout.strip() or "unknown"
 
 
 def report(run: Path) -> dict:

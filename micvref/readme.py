@@ -56,6 +56,15 @@ def worst(row: dict, values: list[tuple[str, float]]) -> tuple[str, float] | Non
     return max(values, key=lambda v: abs(v[1] - mid))
 
 
+def commit_of(run: Path) -> str:
+    """The commit `make test` ran (build/signoff/commit), else the run folder's checkout now."""
+    stamp = run.parent / "commit"
+    if stamp.exists() and stamp.read_text().strip():
+        return stamp.read_text().strip()
+    res = subprocess.run(["git", "-C", str(run), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    return res.stdout.strip() or "unknown"
+
+
 def row_values(run: Path) -> dict[str, list[tuple[str, float]]]:
     """Each row's values from the run's spec/values.csv, as (where, value)."""
     out: dict[str, list[tuple[str, float]]] = {}
@@ -122,9 +131,7 @@ def main(argv: list[str]) -> int:
     if not (core_run / "report.json").exists():
         print(f"readme: no run of signoff/core.toml in {core_run}", file=sys.stderr)
         return 1
-    # the commit of the checkout the run was made in (a CI clone, or this one)
-    commit = subprocess.run(["git", "-C", str(run), "rev-parse", "--short", "HEAD"],
-                            capture_output=True, text=True).stdout.strip() or "unknown"
+    commit = commit_of(run)
     report = json.loads((run / "report.json").read_text())
     head = (f"From `signoff run signoff/micvref.toml` ({report['verdict']}), run on "
             f"{date.today().isoformat()} at commit {commit}; the values are the run's spec/values.csv. "
