@@ -212,8 +212,9 @@ Review of the first cut as built
        With the drawn core, its extraction in every bench, the model and noise benches and
        three faults: bf1245a 2878 s (micvref spec 2346 s, faults 511 s; core 7 minutes
        beside it), 212 simulation runs; the longest 10.9 minutes (``loop`` at ss_cold,
-       -40 C: a 300 us transient operating point before each of its 12 ac sweeps).
-     - not met with the layout: 48 minutes against the 30-minute aim (design notes 52)
+       -40 C: a 300 us transient operating point before each of its 12 ac sweeps);
+       9eebaab 2432 s (spec 1917 s, faults 498 s).
+     - not met with the layout: 41-48 minutes against the 30-minute aim (design notes 52)
    * - R8
      - Supply dips and short power-down pulses were not benched; VREF overshot to 1.45 V
        after a dip at ss_cold.

@@ -27,7 +27,7 @@ except the core's netlist, which `blocks/core_gen.py` types out. The core is dra
 ## Results
 
 <!-- results: begin (python3 -m micvref.readme) -->
-From `signoff run signoff/micvref.toml` (OPEN), run on 2026-12-25 at commit bf1245a; the values are the run's spec/values.csv. tt is the typical corner (its worst temperature where the row names several); the worst value is over every corner and temperature the row names (for the sigma row: the statistic over 100 mismatch samples).
+From `signoff run signoff/micvref.toml` (OPEN), run on 2026-12-25 at commit 9eebaab; the values are the run's spec/values.csv. tt is the typical corner (its worst temperature where the row names several); the worst value is over every corner and temperature the row names (for the sigma row: the statistic over 100 mismatch samples).
 
 | Row | Figure | Limit | tt | Worst (where) | Status |
 |---|---|---|---|---|---|
