@@ -15,7 +15,7 @@ import numpy as np
 
 from micvref import trim
 from micvref.figures import report
-from micvref.tcbench import OTHER_CELLS, ROOT, BenchError, check_on, env, simulate
+from micvref.tcbench import ROOT, BenchError, check_on, circuit_includes, env, simulate
 
 F_START, F_STOP, PER_DECADE = 0.1, 10e3, 25
 BAND = (0.1, 10.0)
@@ -59,11 +59,8 @@ def deck(temp: float, quiet: list[str]) -> str:
     .noise whose generators' densities go to a file: noise_full.dat, then, with the units
     named in quiet (core instances) noiseless, noise_quiet.dat. The .noise takes its own op
     by the same algorithm as the op before it."""
-    includes = [env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")]
-    includes += [str(ROOT / "blocks" / f"{cell}.spice") for cell in OTHER_CELLS]
-    includes += [str(ROOT / "blocks" / "micvref.spice")]
     lines = [f"* micvref noise bench: code {trim.DEFAULT_CODE}, V(VREF) from .noise"]
-    lines += [f'.include "{path}"' for path in includes]
+    lines += circuit_includes()
     lines += ["vdd VDD 0 {vdd} ac 1", "vpd PD 0 0", f'.include "{ROOT / "benches" / "fixture.spice"}"']
     lines += [".control", "set num_threads=1", "set sqrnoise", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=12", f"alter vcode dc = {trim.DEFAULT_CODE}"]

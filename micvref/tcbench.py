@@ -52,16 +52,21 @@ def env(name: str) -> str:
     return value
 
 
+def circuit_includes() -> list[str]:
+    """The corner's header, the core as signoff gives it, the other cells and the top."""
+    paths = [env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")]
+    paths += [str(ROOT / "blocks" / f"{cell}.spice") for cell in OTHER_CELLS]
+    paths += [str(ROOT / "blocks" / "micvref.spice")]
+    return [f'.include "{path}"' for path in paths]
+
+
 def deck(code: int, temps: list[float], nodesets: list[str] = (), settle: bool = False) -> str:
     """A deck: the corner's header, the cells, the top and the fixture; at each temperature
     one line 'tcp T VREF IREF I_P |OP1 in| |OP2 in| injection', from an op, or with settle
     from the end of a 400 us transient. An op deck also writes every node voltage of its
     last op (op.dat), read for the sweep's nodesets."""
-    includes = [env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")]
-    includes += [str(ROOT / "blocks" / f"{cell}.spice") for cell in OTHER_CELLS]
-    includes += [str(ROOT / "blocks" / "micvref.spice")]
     lines = [f"* micvref tc bench: code {code}, operating points at {temps[0]:g}..{temps[-1]:g} C"]
-    lines += [f'.include "{path}"' for path in includes]
+    lines += circuit_includes()
     lines += ["vdd VDD 0 {vdd}", "vpd PD 0 0", f'.include "{ROOT / "benches" / "fixture.spice"}"']
     lines += [f".nodeset {n}" for n in nodesets]
     lines += [".control", "set num_threads=1", f"alter vcode dc = {code}"]
