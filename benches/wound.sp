@@ -1,7 +1,8 @@
 * micvref wound bench: start from both loops wound the wrong way, code 32, PD low, 10 pF
 * The state is the end of an operating point taken by a transient from a 0 s supply step at
-* ss_cold (one mismatch sample): PTAT copy off (GP at VDD), NTAT copy at its largest (GN low,
-* OP2's input 0.4 V apart). The top's nets start there, the cells' inner nodes at 0 V (uic).
+* ss_cold (one mismatch sample): PTAT copy off (GP at VDD), OP1's X (X1) near VSS, NTAT copy at
+* its largest (GN low, OP2's input 0.4 V apart). With uic the top's nets start at these values,
+* every other node where the configuration's transient operating point left it (the on state).
 * The post script (micvref.settle wound) prints t_wound_us, from the start to VREF within
 * +-0.1 % of its final value.
 .include ../blocks/micvref.spice
@@ -15,6 +16,8 @@ vpd PD 0 0
 .ic v(xdut.gp)={vdd-0.0033} v(xdut.gpo)={vdd-0.0033} v(xdut.inj)={vdd-0.0033} v(xdut.pdb)={vdd}
 .ic v(xdut.gn)=0.3026 v(xdut.gno)=0.3026 v(xdut.inje)=0.5877
 .ic v(xdut.nbt)=0.6285 v(xdut.nb)=0.5657 v(xdut.ib)=0.5657 v(xdut.ibn)=0.6638 v(xdut.vc)=0.6225
+* OP1's X, near VSS in that state (design notes 37) but not recorded with the rest
+.ic v(xdut.x1)=0.01
 .control
 set num_threads=1
 set wr_singlescale

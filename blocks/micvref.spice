@@ -9,7 +9,8 @@ xcore VDD VSS EA EB NT VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 G1B G1A G1A G1B 
 
 * OP1: tail, first-stage load, second stage, Miller compensation; drives GP. Its output
 * sink is biased by IBN, an NTAT copy from the mirror; PDB holds its driver off in PD.
-xop1 VDD VSS NBT IBN PDB D1A D1B S1 GPO op1
+* X1: its second stage's gate, held by the starter while the core has no PTAT current.
+xop1 VDD VSS NBT IBN PDB D1A D1B S1 GPO X1 op1
 * loop probe, PTAT loop: V(GP) = V(GPO) + vlp1; ilp1 injects into GP.
 vlp1 GP GPO dc 0 ac 0
 ilp1 VSS GP dc 0 ac 0
@@ -26,8 +27,8 @@ xmir VDD VSS PD PDB GP GN VC EAM EB NT VREF IREF IB IBN mirror
 * ammeter: the PTAT core current, MP1 into Q1 (i(vcore) is the current into EA)
 vcore EAM EA 0
 
-* Starter, trickle, NB, NBT and VC generation, PD inverter.
-xst VDD VSS PD PDB VREF NB NBT VC IB INJ INJE INJN starter
+* Starter, trickle, NB, NBT and VC generation, PD inverter, driver hold.
+xst VDD VSS PD PDB VREF NB NBT VC IB INJ INJE INJN X1 GP GN starter
 * ammeters: starter injection, the current it sinks from GP (i(vinj) > 0 while it pulls)
 * and the current it sources into EA (i(vinje) > 0 while it pushes)
 vinj GP INJ 0

@@ -15,7 +15,8 @@
 * ratioed devices are separate equal units (equal W keeps one bin).
 * Currents at tt (Iu = 0.125 uA): VBP reference 8 Iu, tail feed 1 Iu, folding sources
 * 2 x 5 Iu, output stage 1.5 uA: 3.9 uA from VDD with the pair.
-.subckt op1 VDD VSS NBT IBN PDB D1A D1B S1 OUT
+* X is a port: the starter holds it while the core has no PTAT current (starter, driver hold).
+.subckt op1 VDD VSS NBT IBN PDB D1A D1B S1 OUT X
 
 * ---- PMOS reference VBP from NBT
 * four copies of the NBT diode (W2 L4 each): 1.0 uA into the VBP diode

@@ -1,5 +1,5 @@
-* starter: PD inverter, trickle, NB and NBT diodes, VC, start-up detector.
-.subckt starter VDD VSS PD PDB VREF NB NBT VC IB INJ INJE INJN
+* starter: PD inverter, trickle, NB and NBT diodes, VC, start-up detector, driver hold.
+.subckt starter VDD VSS PD PDB VREF NB NBT VC IB INJ INJE INJN X GP GN
 
 * ---- PD inverter: PDB = not PD; both devices hold VDD off in one state or the other: L 0.5 u
 xinvp PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -103,4 +103,31 @@ xpdo O PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps
 xpud2 d2 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xpdnb NB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xpdnbt NBT PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* ---- driver hold. In the state a 0 s supply step can leave (design notes 37) GP is at VDD,
+* OP1's X is wound to VSS and GN is low: the NTAT half alone holds VREF above the pnp's Vbe, so
+* the detector stays off, and OP1 moves GP down only at its slew rate (about 20 mV/us at
+* ss_cold, 100 us in all). While K is high the starter pulls GP and holds X on a replica of
+* OP1's driver, so the pull is not fought and X is let go near its own level.
+* K: one GN-line unit against four GP-line units (through an nfet mirror): high while I_P is
+* below about a quarter of I_N. No cascodes: in a supply dip both gates sit low and K stays low.
+* GN-line unit: pfet_01v8 W 5 u, L 20 u, as the mirror's (0.24 uA at tt)
+xkt K GN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* GP-line unit (0.20 uA at tt) into a diode, mirrored x4 onto K: nfet_01v8 W 2 u, L 4 u
+xkg KD GP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkd KD KD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkn1 K KD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkn2 K KD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkn3 K KD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkn4 K KD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PD: K low
+xpdk K PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* pull: nfet_01v8 W 1 u, L 8 u with K at VDD: 16-17 uA at every corner, as strong as MINJ
+xkp INJ K VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* replica: pfet_01v8 diode W 10 u, L 2 u (a quarter of OP1's xm6) at one NBT unit (0.25 uA
+* at tt), so the driver copies about 1 uA, below its 1.5 uA sink; switches nfet_01v8 W 1 u,
+* L 0.5 u on K (X at most 1.15 V at ff_hot against K - Vt about 1.4 V)
+xrs X K R VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrd R R VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrk R K rk VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrb rk NBT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends starter

@@ -198,8 +198,9 @@ Review of the first cut as built
        methods do not converge from scratch at ss_cold, so the ops stay a transient from
        power-up; the tc sweep takes Newton from the reading's nodes (design notes 36, 37).
      - Row ``wound_start`` (bench ``wound``: from the state a transient op ended in, to
-       VREF in its band): 126 us at ss_cold, unmet.
-     - open (pending ``wound_start``, ``plain-operating-point``)
+       VREF in its band): 103.1 us at ss_cold before the starter's driver hold, 39.2 us
+       with it (30.1 tt, 31.3 ff_hot; design notes 56).
+     - ``wound_start`` met; open (pending ``plain-operating-point``)
    * - R7
      - CI took 34 minutes, 20 of them one ngspice run: the wakeup bench's 1 ms ramp at
        ff_hot.

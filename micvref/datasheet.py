@@ -320,7 +320,8 @@ BLOCKS = [
     "      Q1    Q2..Q9   |                 |",
     " VSS --+------+------+-----------------+--------------------",
     " OP1 senses V(TAP)-V(EA) -> GP      OP2 senses V(NT)-V(EA) -> GN",
-    " starter: trickle, NB, NBT, VC; pulls GP low and lifts EA until VREF > its Vbe",
+    " starter: trickle, NB, NBT, VC; pulls GP low and lifts EA until VREF > its Vbe;",
+    "          while I_P < I_N / 4 also pulls GP and holds OP1's driver on a replica",
 ]
 
 PINS = [

@@ -158,7 +158,7 @@ def op1_bench() -> tuple[list[str], list[tuple]]:
         "* ---- op1: the core's pair (G1A, G1B from sources) and the cell; the mirror as its load",
         "xo1core VDD 0 o1_ea o1_eb o1_nt o1_vref TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 o1_tapo o1_ear "
         "o1_g1a o1_g1b o1_d1a o1_d1b o1_s1 core",
-        "xo1 VDD 0 o1_nbt o1_ibn VDD o1_d1a o1_d1b o1_s1 o1_gp op1",
+        "xo1 VDD 0 o1_nbt o1_ibn VDD o1_d1a o1_d1b o1_s1 o1_gp o1_x op1",
         "xo1mir VDD 0 0 VDD o1_gp o1_gn o1_vc o1_ea o1_eb o1_nt o1_vref o1_iref o1_ib o1_ibn mirror",
         f"eo1_fb o1_g1b o1_g1a o1_gpref o1_gp {FEEDBACK:g}",
     ]
@@ -234,7 +234,7 @@ BLOCK_EXPR = (["v(o1_g1b) - v(o1_g1a)", "v(o1_gp)", "v(o2_nt) - v(o2_inn)", "v(o
 INSTANCES = {"xop1": ["xo1"], "xop2": ["xo2"], "xmir": ["xo1mir", "xo2mir", "xmi"],
              "xcore": ["xo1core"]}
 NETS = {"gp": ["o1_gp"], "g1b": ["o1_g1b", "o1_tapo"], "g1a": ["o1_ear"], "d1a": ["o1_d1a"],
-        "d1b": ["o1_d1b"], "s1": ["o1_s1"], "gn": ["o2_gn"], "nt": ["o2_nt"]}
+        "d1b": ["o1_d1b"], "s1": ["o1_s1"], "x1": ["o1_x"], "gn": ["o2_gn"], "nt": ["o2_nt"]}
 
 
 def bench_nodesets(nodesets: list[str]) -> list[str]:

@@ -170,10 +170,10 @@ def test_sigmas_of_known_samples():
 
 # ---- decks
 def test_nodesets_are_renamed_to_the_benches():
-    given = ["v(xdut.xop1.x)=0.8", "v(xdut.xmir.s1)=1.5", "v(xdut.gp)=0.62",
+    given = ["v(xdut.xop1.y)=0.6", "v(xdut.x1)=0.8", "v(xdut.xmir.s1)=1.5", "v(xdut.gp)=0.62",
              "v(xdut.g1b)=0.698", "v(vref)=1.0", "v(xdut.xst.o)=0", "v(xdut.xcore.tap32)=0.7"]
     got = mb.bench_nodesets(given)
-    assert got == ["v(xo1.x)=0.8", "v(xo1mir.s1)=1.5", "v(xo2mir.s1)=1.5", "v(xmi.s1)=1.5",
+    assert got == ["v(xo1.y)=0.6", "v(o1_x)=0.8", "v(xo1mir.s1)=1.5", "v(xo2mir.s1)=1.5", "v(xmi.s1)=1.5",
                    "v(o1_gp)=0.62", "v(o1_g1b)=0.698", "v(o1_tapo)=0.698",
                    "v(xo1core.tap32)=0.7"]
 

@@ -17,7 +17,9 @@ xmir vdd 0 PD PDB GP GN VC EAM EB NT VREF IREF IB IBN mirror
 vibn IBN 0 0.6
 * ammeter: MP1's current into Q1
 vcore EAM EA 0
-xst vdds 0 PD PDB VREF NB NBT VC IB INJ INJE GN starter
+* no OP1 here: the driver hold's X pin on a stand-in node
+rxs XS vdds 1g
+xst vdds 0 PD PDB VREF NB NBT VC IB INJ INJE GN XS GP GN starter
 * the starter's EA injection, through an ammeter
 vinje INJE EA 0
 * ammeter: injection, the current INJ sinks from GP

@@ -53,7 +53,7 @@ inbn  vdd nbn dc 1.5u pwl(0 1.5u 10u 1.5u 10.1u 0 50u 0 50.1u 1.5u)
 vpdb  pdbb 0 dc {vdd} pwl(0 {vdd} 10u {vdd} 10.1u 0 50u 0 50.1u {vdd})
 
 * OP1 under test
-xop1 vdda 0 nbt nbn pdbb d1a d1b s1 outo op1
+xop1 vdda 0 nbt nbn pdbb d1a d1b s1 outo x op1
 * loop probe: V(gp) = V(outo) + vlp; ilp injects into gp
 vlp  gp outo dc 0 ac 1
 ilp  0 gp dc 0 ac 0
@@ -99,7 +99,7 @@ vcma g1a g1ax 0
 bst gp 0 i = 5u*exp(-max(i(vcore),0)/100n)*(v(pd) < 0.5 ? 1 : 0)
 
 .nodeset v(gp)={vdd-1.15} v(ea)=0.65 v(eb)=0.7 v(g1a)=0.65 v(g1b)=0.65 v(s1)=0.25
-+ v(d1a)={vdd-0.4} v(d1b)={vdd-0.4} v(xop1.x)={vdd-1.0} v(xop1.y)=0.55
++ v(d1a)={vdd-0.4} v(d1b)={vdd-0.4} v(x)={vdd-1.0} v(xop1.y)=0.55
 + v(xop1.vbp)={vdd-1.29} v(xop1.ntb)=0.5
 
 .control

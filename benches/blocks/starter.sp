@@ -17,7 +17,9 @@ xmir VDD 0 PD PDB GP GN VC EAM EB NT VREF IREF IB IBN mirror
 * OP1's output-sink diode stand-in for the NTAT copy IBN
 vibn IBN 0 0.6
 vcore EAM EA 0
-xst VDDS 0 PD PDB VREF NB NBT VC IB INJ INJE GN starter
+* no OP1 here: the driver hold's X pin on a stand-in node
+rxs XS VDDS 1g
+xst VDDS 0 PD PDB VREF NB NBT VC IB INJ INJE GN XS GP GN starter
 * the starter's EA injection, through an ammeter
 vinje INJE EA 0
 vinj GP INJ 0

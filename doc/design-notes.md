@@ -167,7 +167,7 @@ block benches `blk_*`, or the whole circuit's benches).
     for 90 us: with X at VSS, OP1's driver sources more than the starter's pull, and the
     GN pull drove VREF to 1.54 V meanwhile; 137.6 us at ss_cold, 72.7 tt, 49.7 ff_hot
     (`wound`, scratch). Dropped. The fix needs both: a release on the PTAT current and a
-    limit on OP1's driver (or X kept from winding to VSS). Open: row `wound_start` pending.
+    limit on OP1's driver (or X kept from winding to VSS). Met later by the driver hold (56).
 38. **IREF cascodes with 11 mV beyond Vdsat** at ff_hot with IREF at VDD - 0.5 V (bench
     `iref`). Cause: IREF's sources sat on the shared cascode gate VC, 0.35-0.39 V below
     VDD; in 0.5 V a source with Vdsat 0.20 V and its cascode had 0.22 V to share. Fix: MC6
@@ -371,3 +371,47 @@ mismatch runs of the block benches (tt): OP1 0.481 mV, OP2 1.688 mV, resistor un
     resistors make the expected thermal noise (R3 186 nV rms over the band) and 0.007 %
     of it. The figure is reported (stretch row `noise_0p1_10hz`); lowering it needs larger
     or more pnp units, not built.
+
+## The wound start
+
+Scratch runs below are `signoff sim signoff/micvref.toml BENCH --corner C --samples 0` on
+copies of the project with the variant in `blocks/starter.spice`, the core extracted.
+
+56. **From the wound state OP1 moved GP at its slew rate** (`wound`: 103.1 us at ss_cold,
+    60.5 tt, 65.3 ff_hot, limit 50; four attempts in 37). With the bench's nodes printed:
+    X fell to 0.01 V within 0.2 us, rose at 25 mV/us to its level (0.47 V) by 20 us, and
+    GP then fell from VDD at 21 mV/us, the first stage's current over Cc, while the starter
+    stayed off (VREF 0.74-0.85 V on the NTAT half against its pnp's 0.75 V): I_P appeared at
+    75 us. A pull on GP alone changed nothing (103.1 us): OP1 as a Miller integrator holds
+    GP's slew and its driver supplies whatever the pull takes. Tried, each with a node K
+    high while the PTAT current is missing: (a) K from IB against a trickle, a pull on GP
+    and a current pushed into X: 37.4 us, but a supply dip (IB collapses with the cascodes'
+    headroom) then wound X to 1.29 V: `dip` 107.3 us at ss_cold; (b) K from an uncascoded
+    GP copy against a trickle: dip 26.3 us, but the push still wound X up after PD release
+    (`wakeup` PD 37.5 us at ss_cold); (c) the push replaced by a switch tying X to a
+    replica of OP1's driver (a pfet diode at one NBT unit), so the driver copies about
+    1 uA while the pull works and X is let go near its own level: 38.9-41.9 us over the
+    pull's and replica's sizes, wake-up unchanged; (d) K from IB with the trickle again
+    (38.2 us, dip 29.4 us and 525 mV), and a separate, lower threshold for the hold than
+    for the pull (45.1-49.8 us: X was let go low and crawled back). A trickle threshold
+    would also move with the trickle's spread (ss -44 %, ff +60 %, more at 1.98 V) against
+    a PTAT current that is smallest cold. Kept: K from one GN-line unit against four GP-line units (no
+    cascodes), high while I_P is below about a quarter of I_N: the wound state is exactly
+    NTAT on with PTAT off, and in a dip both gates sit low and K stays low. Pull nfet W 1
+    L 8 on K (16-17 uA at each corner), replica pfet W 10 L 2 (a quarter of the driver) at
+    one NBT unit. `wound` 39.2 us at ss_cold, 30.1 tt, 31.3 ff_hot; `wakeup` PD / 1 us ramp
+    30.1 / 30.2 us at ss_cold (30.05 / 30.08 before), 22.5 / 22.3 tt, 17.8 / 17.3 ff_hot;
+    `dip` 26.3 us and 448 mV at ss_cold, 13.5 tt, 12.0 ff_hot; `vref` within 0.02 mV of
+    before; supply current 0.48 uA more at tt (the two units); `pd` 11.7 nA at ff_hot;
+    `start` started at every corner and temperature (run before the new devices' drain
+    areas were written in); `loop` PTAT / NTAT margins 55.2 / 54.5 deg at ff_hot 125 C and
+    67.6 / 59.3 at tt 27 C (55.3 / 54.5 and 67.7 / 59.1 before); `model` at tt agreement
+    0.17 mV, residual 0.81 %; block benches of the starter, the mirror and OP1 run at tt.
+    What is left at ss_cold after the hold lets go is the PTAT loop's own approach
+    (OP1's input -20 mV, X moving at 10 mV/us) and VREF's R3 x 10 pF.
+57. **An internal node of the mirror kicked to -5 V.** In the wound runs MP1's cascode
+    source (xmir.s1) fell to -5 V as GP came down from VDD, and I_P stayed at zero for
+    2-4 us with GP already at its level. The ten off units of MP1 take their channel
+    charge through the drain's share of the model's charge partition, and the node holds
+    only junction capacitance. The quasi-static model gives this; left as it is (the
+    wake-up figures carry it).
