@@ -98,13 +98,13 @@ and the trim inverters, the inverters' pfets and OP1's pair as a common-centroid
 ## Mismatch rows outside CI
 
 Two rows of `signoff/mc.toml` cost more than CI's time allows and run by `make mc`. Last
-run on 2026-12-25, on the cells and benches of commit eb031da (`make mc`, 18 minutes on 8
-cores):
+run on 2026-12-25, the two commands of `make mc` on a copy holding the cells and benches of
+commit c1c20f5 (51 minutes on 8 cores shared with other simulations):
 
 | Row | Figure | Limit | Samples | Result | Status |
 |---|---|---|---|---|---|
 | start_mismatch | start.started | >= 1 | 20 at ss_cold, 20 at ff_hot | 1 in all 40 | pass |
-| tc_trimmed_mismatch | tc.vref_box_ppm | <= 60 ppm/C | 10 at tt, each trimmed | 23.4 to 47.9 (codes 28-35) | pass |
+| tc_trimmed_mismatch | tc.vref_box_ppm | <= 60 ppm/C | 10 at tt, each trimmed | 19.2 to 48.0 (codes 29-36) | pass |
 
 ## Pins
 
