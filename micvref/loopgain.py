@@ -1,4 +1,4 @@
-"""Loop gain by Tian's method, the post script of the loop bench.
+"""Loop gain by Tian's method, from the loop bench's ac runs (micvref.loopbench).
 
 Each loop is broken at its probe: a series source V(load) = V(driver) + v and a shunt
 current source into the load side. Two ac runs give the return ratios
@@ -10,7 +10,7 @@ and the loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2). The phase margin is 180 de
 the phase of T where |T| crosses 1; with several crossings the worst is taken. A loop
 whose T is not positive at the lowest frequency (wrong sign) or never reaches 1 is an error.
 
-    python3 -m micvref.loopgain          # in $SIGNOFF_DIR after benches/loop.sp
+    python3 -m micvref.loopgain          # in $SIGNOFF_DIR after the loop bench's ac runs
 """
 
 from __future__ import annotations

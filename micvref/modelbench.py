@@ -79,11 +79,11 @@ def circuit_deck(code: int, temps: list[float], nodesets: list[str] = (), settle
 
 
 def rows(log: str, tag: str, width: int, points: int, may_fail: bool = False) -> np.ndarray:
-    """The 'tag T v1 .. vwidth' lines of a log as a table; a point that holds only its
-    temperature (a failed op) is NaN when may_fail, any other short line is an error."""
+    """The 'tag T v1 .. vwidth' lines of a log as a table; a short point (a failed op
+    leaves some values out, others NaN) is NaN when may_fail, and an error otherwise."""
     found = [line.split()[1:] for line in log.splitlines() if line.startswith(tag + " ")]
     if may_fail:
-        found = [r + ["nan"] * width if len(r) == 1 else r for r in found]
+        found = [r[:1] + ["nan"] * width if len(r) < width + 1 else r for r in found]
     try:
         table = np.array(found, dtype=float)
     except ValueError:

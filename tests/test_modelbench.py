@@ -41,6 +41,15 @@ def test_rows_marks_a_failed_op_only_when_allowed():
         mb.rows(log, "mbp", 2, 2)
 
 
+def test_rows_marks_a_failed_op_with_some_values_left_as_nan():
+    # a failed op at ss_cold printed "mbp -35" and NAN for the differences only
+    log = "mbp -40 1 2 3\nmbp -35 NAN NAN\n"
+    table = mb.rows(log, "mbp", 3, 2, may_fail=True)
+    assert np.isnan(table[1, 1:]).all() and table[1, 0] == -35
+    with pytest.raises(BenchError):
+        mb.rows(log, "mbp", 3, 2)
+
+
 @pytest.mark.parametrize("log", ["mbb 27 1 x\n", "mbb 27 1\n", "mbb 27 1 2 3\n", "",
                                  "mbb 27 1 2\nmbb 30 1 2\n", "mbb 27 nan 2\n"])
 def test_rows_refuses_garbled_missing_or_extra_values(log):

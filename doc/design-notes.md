@@ -415,3 +415,40 @@ copies of the project with the variant in `blocks/starter.spice`, the core extra
     charge through the drain's share of the model's charge partition, and the node holds
     only junction capacitance. The quasi-static model gives this; left as it is (the
     wake-up figures carry it).
+
+## CI time
+
+Figures from `signoff sim` runs on copies of the project (c1c20f5 and f3d4e42), CPU seconds
+a run at tt / ss_cold / ff_hot; the machine was shared, so pairs run together compare.
+
+58. **Every operating point cost a 300 us transient, and the loop bench took fifteen a
+    run** (CI of 9eebaab: about 250 CPU-minutes of benches, 40 minutes on 8 cores, over
+    the 120-minute limit on 2). Changed: the configuration's transient operating point
+    runs 100 us (wake-up from a 10 us ramp ends by 35 us at ss_cold; 75 us saved only 1-2 s
+    and a 100 ns step nothing): `vref` 31 / 33 / 40 -> 16 / 18 / 18 s, every one of 60
+    mismatch samples at ss_cold and ff_hot and 100 at tt on, VREF within 0.001 mV, sigma
+    4.362316 -> 4.362279 mV at tt. The loop bench is a command bench
+    (`micvref/loopbench.py`): one transient op a code writes its nodes, then Newton from
+    them as nodesets, checked on (core_on.ctl) and against the transient's VREF (within
+    10 uV), then the four ac runs: 390-410 -> 60-77 s a point. The start and wakeup
+    benches take their all-off states (PD high, every source at 0 V) by Newton; wakeup
+    keeps a 300 us op for its PD run (below): start 199 / 213 / 234 -> 67 / 86 / 72 s,
+    wakeup 233 / 239 / 283 -> 118 / 129 / 133 s, figures within 0.004 us and 0.0006 mV.
+    Found on the way:
+    (a) The loop margins of the old bench followed the transient op's time step: an ac
+    linearised at the end of a transient depends on where the transient stopped (tt
+    27 C, code 0: 67.48 / 67.73 / 70.69 / 71.88 deg for 100 / 50 / 20 / 10 ns; Newton
+    from scratch and from the nodesets both 66.70). The Newton figures are kept: PTAT
+    loop 53.3 deg at ff_hot 125 C (55.3 before), 57.1 at ff_hot -40 C (64.7 before);
+    NTAT within 0.1 deg. `psrr` and `noise` still linearise at the transient's end:
+    psrr_1khz_db moved -0.95 dB with the op's length alone; not changed.
+    (b) `wakeup`'s t_pd_us depends on how long the PD-high op ran: nodes held by leakage
+    still move (100 us: -1.39 us at ff_hot; a settled state by Newton -2.9 / +1.4 /
+    +3.6 us), so that run keeps 300 us. Which power-down state the figure should start
+    from is open.
+    (c) `model`: at ss_cold with the 100 us reading one Newton point of the block sweep
+    (-35 C) failed and printed its temperature with some values only; `rows` took it as
+    garbled. It now marks such a point failed (NaN), to be redone as before.
+    (d) `blk_core` at -40 C needs gmin stepping in 309 of its 316 analyses; a current
+    predictor a code saved 7 % but moved its sweep figures (box 22.340 -> 22.363 ppm/C);
+    not kept.
