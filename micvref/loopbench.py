@@ -76,19 +76,6 @@ def ac_deck(code: int, nodesets: list[str], vref_op: float) -> str:
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder: Path, name: str, text: str) -> str:
-    """Run a deck in the folder; its log, or an error for a failed run."""
-    (folder / f"{name}.sp").write_text(text)
-    res = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = res.stdout + res.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = tcbench.ERROR.search(log)
-    if res.returncode != 0 or bad:
-        why = bad.group(0).strip() if bad else f"exit code {res.returncode}"
-        raise BenchError(f"ngspice failed in {name}: {why}; see {folder / (name + '.log')}")
-    return log
-
-
 def vref_lines(log: str, tag: str, codes) -> dict:
     """{code: VREF} from the log's 'TAG CODE VREF' lines, one for each code."""
     found = {}
@@ -106,11 +93,11 @@ def vref_lines(log: str, tag: str, codes) -> dict:
 
 def run() -> dict:
     folder = Path(env("SIGNOFF_DIR"))
-    by_transient = vref_lines(simulate(folder, "loop_op", op_deck(CODES)), "loopop", CODES)
+    by_transient = vref_lines(tcbench.ngspice(folder, "loop_op", op_deck(CODES)), "loopop", CODES)
     by_newton = {}
     for code in CODES:
         nodesets = tcbench.nodesets_from(folder / f"op_{code}")
-        log = simulate(folder, f"loop_ac{code}", ac_deck(code, nodesets, by_transient[code]))
+        log = tcbench.ngspice(folder, f"loop_ac{code}", ac_deck(code, nodesets, by_transient[code]))
         # every ac's own op must be Newton's from the nodesets, as the checked one was
         if "Transient op started" in log:
             raise BenchError(f"code {code}: an operating point fell back to a transient; "
@@ -122,7 +109,8 @@ def run() -> dict:
 
 
 def main() -> int:
-    return report(run, (BenchError, loopgain.LoopError, OSError, ValueError), "loop bench")
+    return report(run, (BenchError, loopgain.LoopError, subprocess.TimeoutExpired, OSError, ValueError),
+                  "loop bench")
 
 
 if __name__ == "__main__":

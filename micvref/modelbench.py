@@ -333,15 +333,7 @@ def block_deck(header: str, op: dict, temps: list[float], code: int, nodesets: l
 
 def run_deck(folder: Path, name: str, text: str, points: int) -> np.ndarray:
     """A deck's 'mbb' table; a failed run, an error in its log or a missing line is an error."""
-    (folder / f"{name}.sp").write_text(text)
-    res = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                         text=True, timeout=3600)
-    log = res.stdout + res.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = tcbench.ERROR.search(log)
-    if res.returncode != 0 or bad:
-        why = bad.group(0).strip() if bad else f"exit code {res.returncode}"
-        raise BenchError(f"ngspice failed in {name}: {why}; see {folder / (name + '.log')}")
+    log = tcbench.ngspice(folder, name, text)
     try:
         table = rows(log, "mbb", len(BLOCK_COLUMNS), points)
     except BenchError as exc:

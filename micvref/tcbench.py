@@ -93,19 +93,26 @@ def deck(code: int, temps: list[float], nodesets: list[str] = (), settle: bool =
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder: Path, name: str, text: str, points: int, op_may_fail: bool = False) -> np.ndarray:
-    """The deck's 'tcp' lines as a table. With op_may_fail, a point whose op failed (its line
-    holds the temperature alone) comes back as NaN, and ngspice's errors of that op are let
-    pass; any other missing or unreadable line is an error."""
+def ngspice(folder: Path, name: str, text: str, errors_pass: bool = False) -> str:
+    """Run the deck as NAME.sp in the folder and keep its log as NAME.log; a failed run, or an
+    error in the log unless errors_pass, is an error."""
     (folder / f"{name}.sp").write_text(text)
     res = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
                          text=True, timeout=3600)
     log = res.stdout + res.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = None if op_may_fail else ERROR.search(log)
+    bad = None if errors_pass else ERROR.search(log)
     if res.returncode != 0 or bad:
         why = bad.group(0).strip() if bad else f"exit code {res.returncode}"
         raise BenchError(f"ngspice failed in {name}: {why}; see {folder / (name + '.log')}")
+    return log
+
+
+def simulate(folder: Path, name: str, text: str, points: int, op_may_fail: bool = False) -> np.ndarray:
+    """The deck's 'tcp' lines as a table. With op_may_fail, a point whose op failed (its line
+    holds the temperature alone) comes back as NaN, and ngspice's errors of that op are let
+    pass; any other missing or unreadable line is an error."""
+    log = ngspice(folder, name, text, errors_pass=op_may_fail)
     rows = [line.split()[1:] for line in log.splitlines() if line.startswith("tcp ")]
     if op_may_fail:
         rows = [row + ["nan"] * 6 if len(row) == 1 else row for row in rows]
