@@ -452,3 +452,18 @@ a run at tt / ss_cold / ff_hot; the machine was shared, so pairs run together co
     (d) `blk_core` at -40 C needs gmin stepping in 309 of its 316 analyses; a current
     predictor a code saved 7 % but moved its sweep figures (box 22.340 -> 22.363 ppm/C);
     not kept.
+59. **One mismatch sample's operating point stopped with "timestep too small"** (fresh-clone
+    `.ci/run` of ca79639: `vref` at ss_cold, sample 28 of 30, "trouble with node
+    xdut.xop1.vbp"; the row vref_sigma_corners gave no value and CI failed). The same deck
+    fails with the transient op at 100, 150 and 300 us, with steps of 20-100 ns and with
+    ramps of 5-20 us, so neither the shorter op (58) nor its step is the cause; the same
+    sample before the driver hold (56) passed in the CI run of 9eebaab. A plain transient
+    of the same sample with VDD ramped by a source of its own, from 0 V, starts and ends at
+    998.24 mV at 60 us: the failure is in ngspice's transient op, which ramps every source
+    at once (the code source, and with it the trim pins, among them). Fix: the
+    configuration's op tries Newton first (`optran 1 0 0 50n 100u 10u`); from scratch at
+    ss_cold it fails as before (36), and the transient op then starts from its last
+    iterate and finishes: VREF 998.236 mV, and all 30 samples at ss_cold start, sigma
+    5.34374 mV (`signoff sim` of the vref bench with that init, `--samples 30`). Newton
+    from scratch also converges in some runs (dynamic gmin stepping did at that sample);
+    each op is still checked with the core on (core_on.ctl).
