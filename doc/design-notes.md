@@ -460,10 +460,10 @@ a run at tt / ss_cold / ff_hot; the machine was shared, so pairs run together co
     sample before the driver hold (56) passed in the CI run of 9eebaab. A plain transient
     of the same sample with VDD ramped by a source of its own, from 0 V, starts and ends at
     998.24 mV at 60 us: the failure is in ngspice's transient op, which ramps every source
-    at once (the code source, and with it the trim pins, among them). Fix: the
-    configuration's op tries Newton first (`optran 1 0 0 50n 100u 10u`); from scratch at
-    ss_cold it fails as before (36), and the transient op then starts from its last
-    iterate and finishes: VREF 998.236 mV, and all 30 samples at ss_cold start, sigma
-    5.34374 mV (`signoff sim` of the vref bench with that init, `--samples 30`). Newton
-    from scratch also converges in some runs (dynamic gmin stepping did at that sample);
-    each op is still checked with the core on (core_on.ctl).
+    at once (the code source, and with it the trim pins, among them). With Newton tried
+    first (`optran 1 0 0 50n 100u 10u`) it fails from scratch as in 36 and the transient op
+    then starts from its last iterate and finishes: 998.236 mV. Tried as the
+    configuration's method (CI of a62971e, stopped): every deck with more than one op
+    (start, iref, loop's op deck) then had its later ops at zero sources (VREF 1e-24 V),
+    as 36 found with stepping on. Kept: only the vref bench, whose deck has one op, tries
+    Newton first; every other bench keeps the transient op alone.
