@@ -214,8 +214,12 @@ Review of the first cut as built
        three faults: bf1245a 2878 s (micvref spec 2346 s, faults 511 s; core 7 minutes
        beside it), 212 simulation runs; the longest 10.9 minutes (``loop`` at ss_cold,
        -40 C: a 300 us transient operating point before each of its 12 ac sweeps);
-       9eebaab 2432 s (spec 1917 s, faults 498 s).
-     - not met with the layout: 41-48 minutes against the 30-minute aim (design notes 52)
+       9eebaab 2432 s (spec 1917 s, faults 498 s). With operating points by a 100 us
+       transient, the loop bench by Newton from each code's transient op and the start and
+       wakeup benches' all-off states by Newton (design notes 58): a6c9bc9 1522 s (spec
+       996 s, faults 503 s), the longest run 5.3 minutes (``blk_core`` at ss_cold).
+     - met on 8 cores: 25 minutes against the 30-minute aim; the longest run 5.3 minutes
+       (8-minute aim)
    * - R8
      - Supply dips and short power-down pulses were not benched; VREF overshot to 1.45 V
        after a dip at ss_cold.

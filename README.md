@@ -28,41 +28,41 @@ except the core's netlist, which `blocks/core_gen.py` types out. The core is dra
 ## Results
 
 <!-- results: begin (python3 -m micvref.readme) -->
-From `signoff run signoff/micvref.toml` (OPEN), run on 2026-12-25 at commit 9eebaab; the values are the run's spec/values.csv. tt is the typical corner (its worst temperature where the row names several); the worst value is over every corner and temperature the row names (for the sigma row: the statistic over 100 mismatch samples).
+From `signoff run signoff/micvref.toml` (PASS), run on 2026-12-26 at commit a6c9bc9; the values are the run's spec/values.csv. tt is the typical corner (its worst temperature where the row names several); the worst value is over every corner and temperature the row names (for the sigma row: the statistic over 100 mismatch samples).
 
 | Row | Figure | Limit | tt | Worst (where) | Status |
 |---|---|---|---|---|---|
-| tc_trimmed | tc.vref_box_ppm | <= 60 ppm/C | 21.78 | 27.25 (ss_cold) | pass |
+| tc_trimmed | tc.vref_box_ppm | <= 60 ppm/C | 21.78 | 27.39 (ss_cold) | pass |
 | vref_sigma_untrimmed | vref.vref_mv | sigma <= 10 mV | 4.362 | 4.362 (tt temp=27, sigma of 100 samples) | pass |
 | residual_after_trim | model.residual_3sigma_pct | <= 1.5 % | 0.8118 | 0.9307 (ss_cold) | pass |
 | trim_step | trim.step_max_mv | <= 2 mV | 1.819 | 1.82 (ff_hot temp=27) | pass |
 | trim_monotonic | trim.step_min_mv | >= 0 mV | 1.687 | 1.684 (ss_cold temp=27) | pass |
 | trim_range_low | trim.vref_lo_mv | <= 955 mV | 943.9 | 944.5 (ss_cold temp=27) | pass |
 | trim_range_high | trim.vref_hi_mv | >= 1045 mV | 1054 | 1054 (ff_hot temp=27) | pass |
-| wakeup_pd_release | wakeup.t_pd_us | <= 50 us | 22.75 | 30.05 (ss_cold) | pass |
-| wakeup_ramp_1us | wakeup.t_ramp1u_us | <= 50 us | 22.62 | 30.08 (ss_cold) | pass |
+| wakeup_pd_release | wakeup.t_pd_us | <= 50 us | 22.51 | 30.11 (ss_cold) | pass |
+| wakeup_ramp_1us | wakeup.t_ramp1u_us | <= 50 us | 22.33 | 30.15 (ss_cold) | pass |
 | wakeup_ramp_1ms | wakeup.t_ramp1m_us | <= 50 us | 0 | 0 (tt) | pass |
-| idd_active | idd.iq_ua | <= 50 uA | 28.23 | 28.23 (tt) | pass |
-| ipd | pd.ipd_na | <= 500 nA | - | 11.54 (ff_hot) | pass |
-| pm_ptat_loop | loop.pm_op1_deg | >= 45 deg | 59.7 (tt temp=125) | 55.34 (ff_hot temp=125) | pass |
-| pm_ntat_loop | loop.pm_op2_deg | >= 45 deg | 57.67 (tt temp=125) | 54.54 (ff_hot temp=125) | pass |
+| idd_active | idd.iq_ua | <= 50 uA | 28.71 | 28.71 (tt) | pass |
+| ipd | pd.ipd_na | <= 500 nA | - | 11.71 (ff_hot) | pass |
+| pm_ptat_loop | loop.pm_op1_deg | >= 45 deg | 58.16 (tt temp=125) | 52.85 (ff_hot temp=125) | pass |
+| pm_ntat_loop | loop.pm_op2_deg | >= 45 deg | 57.85 (tt temp=125) | 54.6 (ff_hot temp=125) | pass |
 | starter | start.started | >= 1 | 1 (tt temp=-40) | 1 (tt temp=-40) | pass |
-| model_agreement | model.agree_mv | <= 3 mV | 0.1556 | 0.1612 (ff_hot) | pass |
-| psrr_dc | psrr.dc_db | >= 50 dB (stretch) | 118.3 | 63.98 (ff_hot) | met (stretch) |
-| iref_drift | tc.iref_drift_ppm | <= 300 ppm/C (stretch) | 86.1 | 125.1 (ss_cold) | met (stretch) |
+| model_agreement | model.agree_mv | <= 3 mV | 0.1717 | 0.1722 (ff_hot) | pass |
+| psrr_dc | psrr.dc_db | >= 50 dB (stretch) | 116.9 | 64.9 (ff_hot) | met (stretch) |
+| iref_drift | tc.iref_drift_ppm | <= 300 ppm/C (stretch) | 86.1 | 124.9 (ss_cold) | met (stretch) |
 | vref_typical | vref.vref_mv | >= 990 mV, <= 1010 mV | 999.9 | 999.9 (tt) | pass |
 | iref_typical | vref.iref_ua | >= 4.5 uA, <= 5.5 uA | 5.074 | 5.074 (tt) | pass |
-| iref_compliance | iref.iref_change_pct | <= 1 % | 0.08487 | 0.1124 (ff_hot) | pass |
+| iref_compliance | iref.iref_change_pct | <= 1 % | 0.08492 | 0.1124 (ff_hot) | pass |
 | iref_headroom | iref.headroom_iref_hi_mv | >= 100 mV | 128.6 | 110.1 (ff_hot) | pass |
 | op1_pair_headroom | vref.pair_vds_mv | >= 150 mV | 1259 | 1102 (ss_cold) | pass |
 | tap_tree_resistance | blk_core.tree_kohm | <= 30 kOhm | - | 16.23 (ss_cold) | pass |
-| ramp_supply_error | wakeup.ramp1m_err_mv | <= 0.5 mV | 0.22 | 0.3394 (ff_hot) | pass |
+| ramp_supply_error | wakeup.ramp1m_err_mv | <= 0.5 mV | 0.2176 | 0.3296 (ff_hot) | pass |
 | vref_sigma_corners | vref.vref_mv | sigma <= 10 mV | - | 5.344 (ss_cold, sigma of 30 samples) | pass |
-| wound_start | wound.t_wound_us | <= 50 us | 60.5 | 103.1 (ss_cold) | fail, pending |
-| wakeup_supply_dip | dip.t_dip_us | <= 50 us | 13.51 | 26.37 (ss_cold) | pass |
+| wound_start | wound.t_wound_us | <= 50 us | 30.1 | 39.18 (ss_cold) | pass |
+| wakeup_supply_dip | dip.t_dip_us | <= 50 us | 13.49 | 26.34 (ss_cold) | pass |
 | ladder_deviation | trim.ladder_dev_mv | <= 1.8 mV (stretch) | 0.0001 | 0.189 (ss_cold temp=27) | met (stretch) |
-| ladder_trim_cost | trim.ladder_cost_mv | <= 0.9 mV (stretch) | 0 | 0.2941 (ss_cold temp=27) | met (stretch) |
-| noise_0p1_10hz | noise.noise_pp_uv | <= 100 uVpp (stretch) | 496.2 | 496.2 (tt) | missed (stretch) |
+| ladder_trim_cost | trim.ladder_cost_mv | <= 0.9 mV (stretch) | 0 | 0.2943 (ss_cold temp=27) | met (stretch) |
+| noise_0p1_10hz | noise.noise_pp_uv | <= 100 uVpp (stretch) | 495.9 | 495.9 (tt) | missed (stretch) |
 
 From `signoff run signoff/core.toml` (PASS) in the same run: the core drawn by layout/core.py, alone.
 
@@ -74,7 +74,7 @@ From `signoff run signoff/core.toml` (PASS) in the same run: the core drawn by l
 | planted layout fault caught | pass |
 | core.area_um2 | 81223 um2 |
 | core.wiring_fF | 6178 fF |
-| tc_trimmed_extracted (tc.vref_box_ppm) | tt 21.78, worst 27.25 (ss_cold), limit 60 ppm/C, pass |
+| tc_trimmed_extracted (tc.vref_box_ppm) | tt 21.78, worst 27.39 (ss_cold), limit 60 ppm/C, pass |
 <!-- results: end -->
 
 Rows named in `signoff/pending` are not met yet or not built yet; the list gives each
