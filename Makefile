@@ -27,7 +27,7 @@ $(DEPS): requirements.txt
 deps: $(DEPS)
 
 tables: $(DEPS)
-	$(PYTHON) -m micvref.tables
+	$(PYTHON) -m benches.tables
 
 # one bench at one corner, nominal (SAMPLES=0): make sim BENCH=loop CORNER=ss TEMP=-40
 sim: $(DEPS)
@@ -49,8 +49,8 @@ mc: $(DEPS)
 
 # the README's table and plots from the last sign-off run (build/signoff/micvref)
 readme plots: $(DEPS)
-	$(PYTHON) -m micvref.readme
-	$(PYTHON) -m micvref.plots
+	$(PYTHON) -m doc.readme
+	$(PYTHON) -m doc.plots
 
 # the drawn core: GDS from layout/core.py, its extraction for the benches (layout/pex.py),
 # then DRC, LVS, extraction and its TC row
@@ -74,7 +74,7 @@ model: gds
 
 # doc/datasheet.md and its plots from the last sign-off runs (make test)
 datasheet: $(DEPS)
-	$(PYTHON) -m micvref.datasheet build/signoff
+	$(PYTHON) -m doc.datasheet build/signoff
 
 # both configurations at once (the core's alone is short); its log follows the other's
 test: gds

@@ -1,7 +1,7 @@
 * micvref dip bench: a supply dip at code 32, PD low, 10 pF on VREF
 *   supply settled at the corner's VDD; at 10 us VDD falls to 1.3 V in 1 us, stays 200 us,
 *   and returns to the corner's VDD in 1 us (at 212 us); run to 530 us
-* Writes time, VREF, VDD and the core's signals to a file; the post script (micvref.dip)
+* Writes time, VREF, VDD and the core's signals to a file; the post script (benches.dip)
 * checks that the core is on before the dip and at the end, takes the last instant VREF
 * is outside +-0.1 % of its final value from VDD regaining 1.62 V, and prints t_dip_us and
 * dip_overshoot_mv (largest VREF - final after that instant).

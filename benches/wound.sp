@@ -3,7 +3,7 @@
 * ss_cold (one mismatch sample): PTAT copy off (GP at VDD), OP1's X (X1) near VSS, NTAT copy at
 * its largest (GN low, OP2's input 0.4 V apart). With uic the top's nets start at these values,
 * every other node where the configuration's transient operating point left it (the on state).
-* The post script (micvref.settle wound) prints t_wound_us, from the start to VREF within
+* The post script (benches.settle wound) prints t_wound_us, from the start to VREF within
 * +-0.1 % of its final value.
 .include ../blocks/micvref.spice
 vdd VDD 0 {vdd}

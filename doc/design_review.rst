@@ -66,9 +66,9 @@ Design review of the architecture
      - medium
      - A 0 V series source and a 0 A shunt source at each op-amp output in the top; the core
        exposes G1A and G1B.
-     - ``loop`` (Tian's method, ``micvref/loopgain.py``, ``tests/test_loopgain.py``); the
+     - ``loop`` (Tian's method, ``benches/loopgain.py``, ``tests/test_loopgain.py``); the
        model's OP1 offset bench.
-     - done: the model bench drives G1A/G1B (``micvref/modelbench.py``)
+     - done: the model bench drives G1A/G1B (``benches/modelbench.py``)
    * - DR7
      - The 3-sigma residual target was below what the budget allows.
      - medium
@@ -188,7 +188,7 @@ Review of the first cut as built
      - low
      - The docstring says 5 C and why it suffices: the ends are on the grid and the
        curvature hides at most 3 uV of the peak between points.
-     - Read against ``T_STEP`` in ``micvref/tcbench.py``.
+     - Read against ``T_STEP`` in ``benches/tcbench.py``.
      - fixed
    * - R6
      - A plain op found a second DC solution; every op was taken by a 300 us transient.

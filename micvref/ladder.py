@@ -2,7 +2,6 @@
 
     python3 -m micvref.ladder            # make ladder: runs the trim bench at tt, writes micvref/ladder.csv
     python3 -m micvref.ladder --check DIR  # compares the committed ladder with a trim run's ladder.dat
-    python3 -m micvref.ladder --post       # the trim bench's post: the corner's ladder against the committed one
 
 The trim bench (benches/trim.sp) writes ladder.dat (code, VREF) in its run folder; this
 turns it into the committed code,ratio table that the production procedure reads.
@@ -11,7 +10,6 @@ turns it into the committed code,ratio table that the production procedure reads
 from __future__ import annotations
 
 import argparse
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -47,48 +45,12 @@ def find_dat(folder: Path) -> Path:
     return found[0]
 
 
-def deviation_mv(own: list[float], nominal: list[float], vref32: float) -> float:
-    """Largest |VREF(k) predicted by the nominal ladder - the corner's own|, at the corner's VREF(32)."""
-    return max(abs(a - b) for a, b in zip(own, nominal)) * vref32 * 1e3
-
-
-def trim_cost_mv(own: list[float], nominal: list[float], points: int = 2001) -> float:
-    """Worst extra error after trim from picking with the nominal ladder instead of the
-    corner's own, over every reading that both ladders can correct."""
-    worst = 0.0
-    lo, hi = 1.0 / max(own[-1], nominal[-1]), 1.0 / min(own[0], nominal[0])
-    for reading in np.linspace(lo, hi, points):
-        try:
-            k_nom = trim.pick_code(reading, nominal)
-            k_own = trim.pick_code(reading, own)
-        except trim.TrimError:
-            continue
-        err_nom = abs(reading * own[k_nom] - trim.TARGET_V)
-        err_own = abs(reading * own[k_own] - trim.TARGET_V)
-        worst = max(worst, err_nom - err_own)
-    return worst * 1e3
-
-
-def post(folder: Path) -> int:
-    dat = folder / "ladder.dat"
-    own = ratios_from(dat)
-    vref32 = float(np.loadtxt(dat, skiprows=1, ndmin=2)[trim.DEFAULT_CODE, 1])
-    nominal = trim.read_ladder()
-    print(f"ladder_dev_mv = {deviation_mv(own, nominal, vref32):.4f}")
-    print(f"ladder_cost_mv = {trim_cost_mv(own, nominal):.4f}")
-    return 0
-
-
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--post", action="store_true",
-                    help="the trim bench's post script: reads $SIGNOFF_DIR/ladder.dat")
     ap.add_argument("--check", type=Path, metavar="DIR",
                     help="compare the committed ladder with the ladder.dat under DIR")
     args = ap.parse_args(argv)
     try:
-        if args.post:
-            return post(Path(os.environ["SIGNOFF_DIR"]))
         if args.check:
             built = ratios_from(find_dat(args.check))
             committed = trim.read_ladder()

@@ -5,8 +5,7 @@ budget after one trim at 27 C (architecture, Budgets).
     I_N  = (Vbe1 + e2) / R2,       Vbe1 = Vbe_unit(I1)
     VREF = R3 (m4 I_P + m5 I_N),   IREF = m6 I_P + m7 I_N
 
-    python3 -m micvref.model                                # the bench `model` (inside signoff)
-    python3 -m micvref.model --params build/.../model_params.json   # the budget table only
+    python3 -m micvref.model --params build/.../model_params.json   # the budget table
 """
 
 from __future__ import annotations
@@ -15,7 +14,6 @@ import argparse
 import json
 import math
 import numbers
-import os
 import sys
 from pathlib import Path
 
@@ -23,7 +21,6 @@ import numpy as np
 from scipy import constants
 
 from micvref import trim
-from micvref.figures import report
 
 KELVIN = 273.15
 T_TRIM_C = 27.0
@@ -402,15 +399,7 @@ def figures(params: dict, draws: int = DRAWS, seed: int = SEED) -> dict:
     return out
 
 
-# ---- the bench and the report ------------------------------------------------------------
-def bench() -> dict:
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise ModelError("SIGNOFF_DIR is not set: run this bench through signoff")
-    from micvref import modelbench
-    return figures(modelbench.measure(Path(folder)))
-
-
+# ---- the report ------------------------------------------------------------------------
 def table(params: dict, draws: int = DRAWS, seed: int = SEED) -> str:
     p = check(params)
     b = residual(p, draws, seed)
@@ -448,16 +437,14 @@ def table(params: dict, draws: int = DRAWS, seed: int = SEED) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(description="micvref's error model: the bench `model`, or with "
-                                             "--params the budget table of a saved parameter file.")
-    ap.add_argument("--params", type=Path, help="model_params.json of a model bench run")
+    ap = argparse.ArgumentParser(description="micvref's error model: the budget table of a saved "
+                                             "parameter file (the bench `model` writes it).")
+    ap.add_argument("--params", type=Path, required=True, help="model_params.json of a model bench run")
     ap.add_argument("--draws", type=int, default=DRAWS)
     ap.add_argument("--seed", type=int, default=SEED)
     ap.add_argument("--band", action="store_true",
                     help="with --params: only the 3-sigma band after trim (make trim)")
     args = ap.parse_args(argv)
-    if args.params is None:
-        return report(bench, (Exception,), "model bench")
     try:
         params = json.loads(args.params.read_text())
         if args.band:

@@ -1,6 +1,6 @@
 import pytest
 
-from micvref import datasheet
+from doc import datasheet
 
 
 def write(folder, name, text):

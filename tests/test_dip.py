@@ -1,10 +1,10 @@
-"""Supply-dip recovery (micvref.dip) on waveforms with a known answer."""
+"""Supply-dip recovery (benches.dip) on waveforms with a known answer."""
 
 import numpy as np
 import pytest
 
-from micvref import dip
-from micvref.settle import SettleError
+from benches import dip
+from benches.settle import SettleError
 
 VDD = 1.8
 T_RETURN = 211e-6          # VDD starts back up from 1.3 V

@@ -1,9 +1,9 @@
-"""The loop bench's decks (micvref.loopbench), without a simulator."""
+"""The loop bench's decks (benches.loopbench), without a simulator."""
 
 import pytest
 
-from micvref import loopbench, loopgain
-from micvref.tcbench import BenchError
+from benches import loopbench, loopgain
+from benches.tcbench import BenchError
 
 
 @pytest.fixture(autouse=True)

@@ -1,9 +1,9 @@
-"""Tian's loop gain (micvref.loopgain) against loops whose gain is known."""
+"""Tian's loop gain (benches.loopgain) against loops whose gain is known."""
 
 import numpy as np
 import pytest
 
-from micvref import loopgain
+from benches import loopgain
 
 
 def probe_runs(freq, a, ro, zl):

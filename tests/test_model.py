@@ -4,13 +4,12 @@ import copy
 import importlib.util
 import json
 import math
-import sys
-import types
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from benches import modelbench
 from micvref import model, trim
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -278,12 +277,8 @@ def test_unknown_error_input_fails():
 
 # ---- the bench and the report --------------------------------------------------------------
 def with_bench(monkeypatch, tmp_path, measure):
-    fake = types.ModuleType("micvref.modelbench")
-    fake.measure = measure
-    monkeypatch.setitem(sys.modules, "micvref.modelbench", fake)
-    # the package's attribute too, where another test has imported the real one
-    import micvref
-    monkeypatch.setattr(micvref, "modelbench", fake, raising=False)
+    monkeypatch.setattr(modelbench, "run", lambda folder: (measure(folder), {}))
+    monkeypatch.setattr(modelbench, "param_figures", lambda params, check: {})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
 
@@ -291,7 +286,7 @@ def test_bench_prints_its_figures(monkeypatch, tmp_path, capsys):
     params = ideal(sigma={"op1_vos_v": 0.4e-3, "op2_vos_v": 2e-3})
     seen = []
     with_bench(monkeypatch, tmp_path, lambda folder: seen.append(folder) or params)
-    assert model.main([]) == 0
+    assert modelbench.main() == 0
     assert seen == [tmp_path]
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     names = {"agree_mv", "residual_3sigma_pct"} | {f"share_{t}_pct" for t in model.TERMS}
@@ -304,19 +299,19 @@ def test_bench_fails_when_measure_raises(monkeypatch, tmp_path, capsys):
     def measure(folder):
         raise RuntimeError("ngspice failed in op1_vos")
     with_bench(monkeypatch, tmp_path, measure)
-    assert model.main([]) != 0
+    assert modelbench.main() != 0
     assert "ngspice failed" in capsys.readouterr().out
 
 
 def test_bench_fails_on_garbled_parameters(monkeypatch, tmp_path, capsys):
     with_bench(monkeypatch, tmp_path, lambda folder: garbled("m4", _nan_at_3))
-    assert model.main([]) != 0
+    assert modelbench.main() != 0
     assert "error" in capsys.readouterr().out
 
 
 def test_bench_fails_without_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert model.main([]) != 0
+    assert modelbench.main() != 0
 
 
 def test_report_reads_a_saved_file(tmp_path, capsys):

@@ -1,12 +1,12 @@
-"""The model bench's parsing, sign conventions and statistics (micvref.modelbench); no simulation."""
+"""The model bench's parsing, sign conventions and statistics (benches.modelbench); no simulation."""
 
 import re
 
 import numpy as np
 import pytest
 
-from micvref import modelbench as mb
-from micvref.tcbench import BenchError
+from benches import modelbench as mb
+from benches.tcbench import BenchError
 
 HEADER = """* tt
 .param MC_MM_SWITCH=0

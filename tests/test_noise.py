@@ -4,8 +4,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from micvref import noise
-from micvref.tcbench import BenchError
+from benches import noise
+from benches.tcbench import BenchError
 
 FREQ = 0.1 * 10 ** (np.arange(126) / 25)  # the bench's sweep, 0.1 Hz to 10 kHz
 CORE = """.subckt core VDD VSS VREF

@@ -1,9 +1,9 @@
-"""Wake-up time (micvref.settle) on waveforms with a known answer."""
+"""Wake-up time (benches.settle) on waveforms with a known answer."""
 
 import numpy as np
 import pytest
 
-from micvref import settle
+from benches import settle
 
 
 def test_exponential_settling():

@@ -1,6 +1,6 @@
 import numpy as np
 
-from micvref.tcbench import box_ppm, off_points
+from benches.tcbench import box_ppm, off_points
 
 ON = [1.0, 5e-6, 1.5e-6, 1e-4, 1e-4, 0.0]
 

@@ -1,7 +1,7 @@
 """The loop bench (a command bench of the sign-off configuration).
 
 The loop gain of each loop at codes 0, 32 and 63, broken at the top's probes (Tian's
-method, micvref.loopgain). One deck takes each code's operating point by the
+method, benches.loopgain). One deck takes each code's operating point by the
 configuration's transient from power-up and writes its nodes; then a deck a code starts
 from those nodes as nodesets, Newton first, checks its op as benches/core_on.ctl does and
 against the transient's VREF, and runs four ac sweeps: each probe's voltage and current
@@ -18,9 +18,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from micvref import loopgain, tcbench
-from micvref.figures import report
-from micvref.tcbench import ROOT, BenchError, env
+from benches import loopgain, tcbench
+from benches.figures import report
+from benches.tcbench import ROOT, BenchError, env
 
 CODES = loopgain.CODES
 # the Newton op against the transient one: both are the same DC point

@@ -6,8 +6,8 @@ ramp) to the last instant VREF is outside +-0.1 % of final, interpolated between
 a VREF that never leaves the band after the event gives 0. On the 1 ms ramp it also gives
 the largest error while the supply still rises (ramp1m_err_mv).
 
-    python3 -m micvref.settle            # in $SIGNOFF_DIR after benches/wakeup.sp
-    python3 -m micvref.settle wound      # after benches/wound.sp: t_wound_us from its start
+    python3 -m benches.settle            # in $SIGNOFF_DIR after benches/wakeup.sp
+    python3 -m benches.settle wound      # after benches/wound.sp: t_wound_us from its start
 """
 
 from __future__ import annotations
@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from micvref.figures import core_off, report
+from benches.figures import core_off, report
 
 BAND = 1e-3          # +-0.1 % of final
 VDD_MIN = 1.62       # the ramps are timed from VDD crossing this

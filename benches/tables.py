@@ -5,8 +5,8 @@ For each device type and corner one ngspice run (one thread) sweeps Vgs at a fix
 instance. The runs go in parallel, one process each. Output: build/tables/DEV_CORNER.npz
 and a readable .txt beside it.
 
-    python3 -m micvref.tables            # all devices, tt 27 C and ss -40 C
-    python3 -m micvref.tables --show nfet_01v8_lvt tt 4 18
+    python3 -m benches.tables            # all devices, tt 27 C and ss -40 C
+    python3 -m benches.tables --show nfet_01v8_lvt tt 4 18
         # L = 4 um at gm/ID 18: ID/W, gm/gds, Vgs, Vdsat, Vt
 """
 
@@ -107,7 +107,7 @@ def write_table(device: str, corner: str, dat: Path) -> Path:
     np.savez(out, **tab)
     with open(OUT / f"{device}_{corner}.txt", "w") as f:
         f.write(f"# {device} {corner}: |Vds| = {VDS} V, W = {WIDTH_UM} um, Vsb = 0; "
-                "written by micvref/tables.py\n")
+                "written by benches/tables.py\n")
         f.write("# L_um  Vgs_V  gm/ID_1/V  ID/W_A/um  gm/gds  Vdsat_V  Vt_V\n")
         for i, length in enumerate(lengths):
             for j in range(0, len(vgs), 4):

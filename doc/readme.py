@@ -1,6 +1,6 @@
 """Writes the README's table of results from a sign-off run.
 
-    python3 -m micvref.readme [RUN_DIR [CORE_RUN_DIR]]
+    python3 -m doc.readme [RUN_DIR [CORE_RUN_DIR]]
     # defaults build/signoff/micvref and the core's run beside it (build/signoff/core)
 
 It reads the run's spec/values.csv (every figure at every corner) and report.json (the
@@ -22,7 +22,7 @@ from datetime import date
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BEGIN, END = "<!-- results: begin (python3 -m micvref.readme) -->", "<!-- results: end -->"
+BEGIN, END = "<!-- results: begin (python3 -m doc.readme) -->", "<!-- results: end -->"
 
 
 def rows_of_config() -> list[dict]:

@@ -17,8 +17,10 @@ from pathlib import Path
 
 import numpy as np
 
-from micvref import tcbench, trim
-from micvref.tcbench import ROOT, BenchError, env
+from benches import tcbench
+from benches.figures import report
+from benches.tcbench import ROOT, BenchError, env
+from micvref import model, trim
 
 SEEDS = list(range(1, 21))
 I_A = [1e-6, 2e-6, 4e-6]
@@ -476,7 +478,7 @@ def measure(folder: Path) -> dict:
     return run(folder)[0]
 
 
-def figures(p: dict, check: dict) -> dict:
+def param_figures(p: dict, check: dict) -> dict:
     k = p["temps_c"].index(float(tcbench.T_TRIM))
     s, vbe, arr = p["sigma"], p["pnp"]["vbe_unit_v"][1], p["pnp"]["vbe_array_v"][1]
     worst = lambda name, key: float(np.max(np.abs(np.asarray(p[key]) - check[name])))
@@ -502,11 +504,14 @@ def figures(p: dict, check: dict) -> dict:
     }
 
 
+def bench() -> dict:
+    """The bench `model`: the model's figures, then the parameters and checks it was given."""
+    params, check = run(Path(env("SIGNOFF_DIR")))
+    return {**model.figures(params), **param_figures(params, check)}
+
+
 def main() -> int:
-    from micvref.figures import report
-    return report(lambda: figures(*run(Path(env("SIGNOFF_DIR")))),
-                  (BenchError, trim.TrimError, subprocess.TimeoutExpired, OSError, ValueError),
-                  "model bench")
+    return report(bench, (Exception,), "model bench")
 
 
 if __name__ == "__main__":

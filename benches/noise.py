@@ -14,8 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from micvref import trim
-from micvref.figures import report
-from micvref.tcbench import ROOT, BenchError, check_on, circuit_includes, env, simulate
+from benches.figures import report
+from benches.tcbench import ROOT, BenchError, check_on, circuit_includes, env, simulate
 
 F_START, F_STOP, PER_DECADE = 0.1, 10e3, 25
 BAND = (0.1, 10.0)

@@ -1,4 +1,4 @@
-"""Loop gain by Tian's method, from the loop bench's ac runs (micvref.loopbench).
+"""Loop gain by Tian's method, from the loop bench's ac runs (benches.loopbench).
 
 Each loop is broken at its probe: a series source V(load) = V(driver) + v and a shunt
 current source into the load side. Two ac runs give the return ratios
@@ -10,7 +10,7 @@ and the loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2). The phase margin is 180 de
 the phase of T where |T| crosses 1; with several crossings the worst is taken. A loop
 whose T is not positive at the lowest frequency (wrong sign) or never reaches 1 is an error.
 
-    python3 -m micvref.loopgain          # in $SIGNOFF_DIR after the loop bench's ac runs
+    python3 -m benches.loopgain          # in $SIGNOFF_DIR after the loop bench's ac runs
 """
 
 from __future__ import annotations
@@ -23,7 +23,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from micvref.figures import report
+from benches.figures import report
 
 CODES = (0, 32, 63)
 LOOPS = {"op1": ("xdut.gpo", "xdut.gp"), "op2": ("xdut.gno", "xdut.gn")}

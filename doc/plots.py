@@ -1,4 +1,4 @@
-"""The README's plots, from a sign-off run: python3 -m micvref.plots [RUN_DIR] (make plots).
+"""The README's plots, from a sign-off run: python3 -m doc.plots [RUN_DIR] (make plots).
 
 Writes doc/vref_temp.png (trimmed VREF and IREF against temperature at each corner, from
 the tc bench), doc/trim_ladder.png (VREF against code at each corner, from the trim bench)

@@ -32,7 +32,7 @@ from pathlib import Path
 import numpy as np
 
 from micvref import trim
-from micvref.figures import core_off, report
+from benches.figures import core_off, report
 
 ROOT = Path(__file__).resolve().parent.parent
 OTHER_CELLS = ["op1", "op2", "mirror", "starter"]

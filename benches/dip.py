@@ -6,7 +6,7 @@ last instant VREF is outside +-0.1 % of final (as the wake-up times); the oversh
 the largest VREF - final from that instant on (negative if VREF only rises into its band).
 The core must be on just before the dip and at the end of the run.
 
-    python3 -m micvref.dip               # in $SIGNOFF_DIR after benches/dip.sp
+    python3 -m benches.dip               # in $SIGNOFF_DIR after benches/dip.sp
 """
 
 from __future__ import annotations
@@ -17,8 +17,8 @@ from pathlib import Path
 
 import numpy as np
 
-from micvref.figures import report
-from micvref.settle import VDD_MIN, SettleError, check_on_end, read_run, settle_time, vdd_crossing
+from benches.figures import report
+from benches.settle import VDD_MIN, SettleError, check_on_end, read_run, settle_time, vdd_crossing
 
 DIP_START_S = 10e-6  # VDD starts to fall
 DIP_LEVEL = 1.3      # VDD at the bottom of the dip
