@@ -10,6 +10,7 @@ SAMPLES ?= 0
 CONFIG  := signoff/micvref.toml
 MODEL_PARAMS ?= build/signoff/micvref/spec/model/tt/model_params.json
 DEPS    := build/.deps-installed
+EXTRACTED := build/extracted/core_c.spice
 
 # the specification's short corner names map to the locked corners
 corner_name = $(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(1)))
@@ -29,21 +30,27 @@ deps: $(DEPS)
 tables: $(DEPS)
 	$(PYTHON) -m benches.tables
 
+# the core's extraction, which every bench simulates; `make gds` always rebuilds it
+$(EXTRACTED): layout/core.py layout/pex.py blocks/core.spice | $(DEPS)
+	$(MAKE) gds
+
 # one bench at one corner, nominal (SAMPLES=0): make sim BENCH=loop CORNER=ss TEMP=-40
-sim: $(DEPS)
+sim: $(DEPS) $(EXTRACTED)
 	signoff sim $(CONFIG) $(BENCH) --corner $(call corner_name,$(CORNER)) --samples $(SAMPLES) $(at_temp)
 
 # the production pick from one reading at code 32, 27 C: make trim VREF=0.9871
 trim: $(DEPS)
 	@$(PYTHON) -m micvref.trim $(VREF)
-	@$(PYTHON) -m micvref.model --band --params $(MODEL_PARAMS)
+	@if [ -f $(MODEL_PARAMS) ]; then $(PYTHON) -m micvref.model --band --params $(MODEL_PARAMS); \
+	else echo "model band: not available: there is no $(MODEL_PARAMS); the bench model writes it" \
+	  "(make test, or make model and MODEL_PARAMS=build/model/spec/model/tt/model_params.json)"; fi
 
 # regenerate the committed nominal ladder micvref/ladder.csv from the trim bench at tt
 ladder: $(DEPS)
 	$(PYTHON) -m micvref.ladder
 
 # the mismatch rows that CI leaves out for its time (signoff/mc.toml); about 20 minutes on 8 cores
-mc: $(DEPS)
+mc: $(DEPS) $(EXTRACTED)
 	signoff sim signoff/mc.toml start --corner ss_cold,ff_hot --samples 20 --out build/mc/start
 	signoff sim signoff/mc.toml tc --corner tt --samples 10 --out build/mc/tc
 
