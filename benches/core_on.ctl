@@ -1,8 +1,5 @@
-* Included in a deck's .control after an op or a dc sweep. Every point of the run must
-* have the core on (PTAT current, VREF), both loops closed (OP1's and OP2's inputs equal
-* but for their offsets) and the starter released, or the deck stops with an error and
-* prints no figure: a failed operating point can leave a bandgap off or half on.
-* The same bounds as micvref.figures.core_off.
+* core-on check, after an op or a dc sweep: a failed op can leave a bandgap off or half on
+* bounds as benches.figures.core_off
 let ck_ip = vecmin(i(v.xdut.vcore))
 let ck_vref = vecmin(v(vref))
 let ck_op1 = vecmax(abs(v(xdut.g1b) - v(xdut.g1a)))

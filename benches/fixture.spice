@@ -1,7 +1,5 @@
-* micvref bench fixture, included by every deck after its VDD and PD sources.
-* The trim code is the voltage of source vcode (0..63), decoded here into the six static
-* pins, each at VDD or VSS and following VDD (as pins tied on the chip do during a ramp).
-* IREF is terminated at 0.7 V; VREF carries the specification's 10 pF and no DC load.
+* micvref bench fixture
+* code pins follow VDD, as pins tied on the chip do during a ramp
 vcode CODE 0 32
 btrim0 TRIM0 0 v = v(VDD)*(floor(v(CODE)+0.5) - 2*floor((v(CODE)+0.5)/2))
 btrim1 TRIM1 0 v = v(VDD)*(floor((v(CODE)+0.5)/2) - 2*floor((v(CODE)+0.5)/4))

@@ -1,6 +1,4 @@
-* micvref idd bench: active supply current, IREF into 0.7 V included, code 32
-* op (core on), then a 60 us transient from it; iq_ua is the mean VDD current over the
-* last 20 us. The core current at the end must equal the op's within 1 %.
+* micvref idd bench: supply current, IREF into 0.7 V, code 32
 .include ../blocks/micvref.spice
 vdd VDD 0 {vdd}
 vpd PD 0 0

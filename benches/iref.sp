@@ -1,9 +1,4 @@
-* micvref iref bench: IREF's compliance over its range, code 32
-* One op with IREF terminated at 0.2 V, one at VDD - 0.5 V. Prints iref_lo_ua, iref_hi_ua,
-* iref_change_pct = 100 |IREF(VDD - 0.5 V) - IREF(0.2 V)| / IREF(0.2 V), and at VDD - 0.5 V
-* the least Vds - Vdsat of MP6, MC6, MP7, MC7 (headroom_iref_hi_mv), its device, each device's
-* (headroom_mp6_hi_mv ...), the sources' Vds, and the cascode-gate branch: R4's current i4_ua,
-* the drop V0 across R4 (v0_mv) and the branch's supply current iq_vcpn_ua.
+* micvref iref bench: IREF's compliance, terminations 0.2 V and VDD - 0.5 V, code 32
 .include ../blocks/micvref.spice
 vdd VDD 0 {vdd}
 vpd PD 0 0

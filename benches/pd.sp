@@ -1,7 +1,4 @@
 * micvref pd bench: supply current in power-down
-* op (core on, PD low); then PD rises at 10 us and the circuit settles; ipd_na is the mean
-* VDD current over 300-400 us. VREF must be pulled to VSS (below 10 mV) and IREF off;
-* iref_pd_na is IREF's current into its 0.7 V termination then.
 .include ../blocks/micvref.spice
 vdd VDD 0 {vdd}
 vpd PD 0 pwl(0 0 10u 0 10.01u {vdd})

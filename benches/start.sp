@@ -1,10 +1,4 @@
-* micvref start bench: does the starter start the core and let go?
-* At codes 0 (lowest VREF, the smallest margin over the starter's Vbe) and 32: an op gives
-* the operating value (core on); then a PD release (PD falls at 10 us, supply settled) and
-* a 1 us supply ramp (0 -> VDD from 10 us), each to 310 us. A run passes when VREF ends
-* within 1 % of the operating value and the starter's injection has fallen below 1 % of
-* the core current. Prints started = 1 when all four pass, else 0, and each run's figures
-* (vend_mv_c0pd: PD release at code 0; vend_mv_c32ramp: the ramp at code 32).
+* micvref start bench: PD release and a 1 us ramp at codes 0 and 32
 .include ../blocks/micvref.spice
 vdd VDD 0 {vdd}
 vpd PD 0 0

@@ -1,7 +1,4 @@
-* micvref trim bench: VREF at all 64 codes at 27 C (one dc sweep of the code source)
-* Prints the locked figures step_max_mv, step_min_mv, vref_lo_mv, vref_hi_mv, and for
-* design review DR3 the code-32 value and both half-window sums (code 32 to 63, 0 to 32).
-* Writes ladder.dat (code, VREF) in its run folder for `make ladder`.
+* micvref trim bench: VREF at the 64 codes, 27 C; ladder.dat for make ladder
 .include ../blocks/micvref.spice
 vdd VDD 0 {vdd}
 vpd PD 0 0

@@ -1,8 +1,4 @@
-* micvref vref bench: operating point at the default code 32
-* Prints vref_mv and iref_ua (IREF into 0.7 V), and for design review DR2 and DR5 the
-* first-stage headroom of OP1's pair (pair_vds_mv, the smaller drain-source voltage) and
-* the bias lines NB, NBT and IBN (IBN biases OP1's second-stage sink). Run at every corner,
-* and under mismatch at tt.
+* micvref vref bench: op at code 32
 .include ../blocks/micvref.spice
 vdd VDD 0 {vdd}
 vpd PD 0 0

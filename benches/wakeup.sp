@@ -1,12 +1,4 @@
-* micvref wakeup bench: three transients into the 10 pF load at code 32
-*   pd:    supply settled, PD falls at 10 us; run to 410 us
-*   ramp1u: VDD 0 -> corner VDD in 1 us from t = 10 us, PD low, IREF up to 0.7 V with VDD; run to 410 us
-*   ramp1m: the same over 1 ms; run to 1.41 ms
-* Each run ends at least 300 us after its event with the supply settled. Each writes time,
-* VREF, VDD and the core's signals to a file; the post script (benches.settle) checks that
-* each run ends with the core on (as benches/core_on.ctl does after an op), takes
-* the last instant VREF is outside +-0.1 % of its final value, from PD falling or from VDD
-* crossing 1.62 V, and prints t_pd_us, t_ramp1u_us, t_ramp1m_us and ramp1m_err_mv.
+* micvref wakeup bench: PD release, 1 us and 1 ms ramps into 10 pF, code 32
 .include ../blocks/micvref.spice
 vdd VDD 0 {vdd}
 vpd PD 0 pwl(0 {vdd} 10u {vdd} 10.01u 0)
