@@ -52,12 +52,15 @@ readme plots: $(DEPS)
 	$(PYTHON) -m micvref.readme
 	$(PYTHON) -m micvref.plots
 
-# the drawn core: GDS from layout/core.py, its extraction for the benches (layout/pex.py),
-# then DRC, LVS, extraction and its TC row
+# the drawn core: GDS from layout/core.py, Magic's RC extraction pruned for the benches
+# (layout/pex.py), then DRC, LVS, extraction and its TC row
 gds: $(DEPS)
 	$(PYTHON) layout/core.py build/gds/core.gds
-	signoff extract -D pex= signoff/core.toml core
-	$(PYTHON) layout/pex.py build/extracted/core.spice build/extracted/core_c.spice
+	@# Magic's RC extraction sometimes gives two pnp collectors a node on no wire, and signoff
+	@# refuses the netlist (design notes 60): up to three tries
+	@ok=0; for i in 1 2 3; do signoff extract -D pex= signoff/core.toml core && { ok=1; break; }; \
+	  echo "gds: extraction try $$i failed"; done; [ $$ok = 1 ]
+	$(PYTHON) layout/pex.py build/extracted/core.spice build/extracted/core_rc.spice
 
 layout: gds
 	signoff run signoff/core.toml

@@ -1,8 +1,23 @@
-"""Layout of the core: python3 layout/core.py [OUT.gds]  (default build/gds/core.gds).
+"""Layout of the core: python3 layout/core.py [--strings] [OUT.gds]  (default build/gds/core.gds).
 
-A pin rises on met1 into the channel above its row; a net is one straight met2 strap on its
-own track there, and a met3 column where it spans channels or is a port. The pnp is the
-kit's fixed cell, read from the kit's GDS at build time.
+A pin rises on met1 into the channel above its row (a resistor's bottom head drops into the
+channel below); a net is one straight met2 strap on its own track there, and a met3 column
+where it spans channels or is a port. The pnp is the kit's fixed cell, read from the kit's
+GDS at build time.
+
+The resistor array: by default the interleaved array of 0bf82e3 (interleaved_rows). With
+--strings, the array that design review B1 asks for: each string is laid as serpentine segments of
+adjacent units joined head to head by short met1 jumpers over the heads' contact grids
+(one jumper a unit, all alike), so the metal in series with each unit is the same in R1,
+R2 and R3 and cancels in their ratios. R1's eight sections lie in order along two rows
+(the rows snake, so sections 3 and 4 meet across one channel), each section's string
+followed by its shunt branches; R2 and R3 share the two outer rows in mirrored segments,
+so all three have their centroid at the array's centre. Every tap is sensed at its own
+unit's head on a wire of its own (net~s) that carries no current (Kelvin). The nets that
+carry a string's current (segment ends, section boundaries, shunt joins, the ports) have
+wide straps, risers, columns and several cuts. Not the default yet: Magic's RC extraction
+of it (`signoff extract`) gives two of the pnps' collectors a node on no wire, every time
+(the interleaved array: about one run in five), and signoff then refuses it (design notes 60).
 """
 
 from __future__ import annotations
@@ -11,6 +26,7 @@ import os
 import re
 import sys
 import warnings
+from collections import defaultdict, deque
 from pathlib import Path
 
 import gdstk
@@ -33,6 +49,10 @@ COL_W = 0.4
 RES_PITCH = 2.48
 RES_H = 18.5 + 2 * 2.08  # body and two heads
 ROW_W = 190.0   # rows are filled up to this width
+WIDE = 1.2      # met2 strap of a net that carries a string's current
+RISER = 0.7     # its met1 riser from a resistor head (the head's left part)
+SENSE = 0.26    # a sense riser from a head: via1 with its met1 enclosure
+COL_WIDE = 1.4  # met3 column of a wide net (two column slots)
 
 
 def snap(v: float) -> float:
@@ -117,10 +137,33 @@ def mos(s: Shapes, x, y, dev):
     return pins, (x - 0.6, y - 0.2, x + w + 0.6, y + h + 0.2)
 
 
-def res_unit(s: Shapes, x, y, top, bot):
+def res_unit(s: Shapes, x, y):
     """One res_high_po unit, w 2.0, body 18.5 (Magic extracts the marked body's length as l),
-    body along y.
-    x is the unit's centre. The bottom head rises on met1 along the unit's left edge."""
+    body along y; x is the unit's centre. Both heads carry a full grid of contacts up to a
+    met1 pad, where the jumpers and the risers start."""
+    h = RES_H
+    s.rect(POLY, x - 1.0, y, x + 1.0, y + h)
+    s.rect(POLYRES, x - 1.0, y + 2.08, x + 1.0, y + h - 2.08)
+    s.rect(NPC, x - 1.095, y - 0.095, x + 1.095, y + h + 0.095)
+    for yh in (y + 0.08, y + h - 2.08):
+        for cx in (-0.71, 0.0, 0.71):
+            s.rect(LICON, x + cx - 0.095, yh, x + cx + 0.095, yh + 2.0)
+    s.rect(LI, x - 1.0, y, x + 1.0, y + 2.16)
+    s.rect(LI, x - 1.0, y + h - 2.16, x + 1.0, y + h)
+    s.contacts(MCON, 0.17, 0.19, x - 0.95, y + 0.1, x + 0.95, y + 2.06)
+    s.contacts(MCON, 0.17, 0.19, x - 0.95, y + h - 2.06, x + 0.95, y + h - 0.1)
+    s.rect(MET1, x - 0.97, y + 0.03, x + 0.97, y + 2.13)
+    s.rect(MET1, x - 0.97, y + h - 2.13, x + 0.97, y + h - 0.03)
+
+
+def head_y(y, level):
+    """The met1 pad of a unit drawn at y: (y0, y1) of its bottom ('b') or top ('t') head."""
+    return (y + 0.03, y + 2.13) if level == "b" else (y + RES_H - 2.13, y + RES_H - 0.03)
+
+
+def res_unit_riser(s: Shapes, x, y, top, bot):
+    """The unit of the interleaved array (--interleaved): the bottom head rises on met1 along
+    the unit's left edge into the channel above, where both ends join their nets' straps."""
     h = RES_H
     s.rect(POLY, x - 1.0, y, x + 1.0, y + h)
     s.rect(POLYRES, x - 1.0, y + 2.08, x + 1.0, y + h - 2.08)
@@ -214,14 +257,16 @@ def rows_of(items, per_row):
 
 
 class Row:
-    """Devices left to right, drawn at y = 0; the channel above takes every pin of the row."""
+    """Devices left to right, drawn at y = 0; the channel above takes every pin of the row
+    (pins_below: a resistor row's bottom heads, into the channel of the row below)."""
 
-    def __init__(self, kind="n"):
+    def __init__(self, kind="n", x0=1.6):
         self.kind = kind          # "n": ptap below; "p": nwell with an ntap below; "r": resistors
         self.s = Shapes()
         self.refs = []
-        self.pins = []            # (net, x, y)
-        self.x = 1.6
+        self.pins = []            # (net, x, y) or (net, x, y, riser width)
+        self.pins_below = []
+        self.x0 = self.x = x0
         self.top = 1.0
         self.blocked = []         # (x0, x1) of met3 inside the row
 
@@ -242,11 +287,238 @@ class Row:
             self.pins.append(("VDD", 0.8, 0.5))
         elif self.kind == "r":
             # p+ implant and the high-resistance marker over the whole row of units
-            self.s.rect(PSDM, 1.6 + 0.24 - 0.11, 0.2 - 0.11, self.x - 0.24 + 0.11, 0.2 + RES_H + 0.11)
-            self.s.rect(RPM, 1.6 + 0.24 - 0.2, 0.2 - 0.2, self.x - 0.24 + 0.2, 0.2 + RES_H + 0.2)
+            x0 = self.x0
+            self.s.rect(PSDM, x0 + 0.24 - 0.11, 0.2 - 0.11, self.x - 0.24 + 0.11, 0.2 + RES_H + 0.11)
+            self.s.rect(RPM, x0 + 0.24 - 0.2, 0.2 - 0.2, self.x - 0.24 + 0.2, 0.2 + RES_H + 0.2)
 
 
-def build(out: Path):
+# ---- the resistor array -----------------------------------------------------------------
+
+def is_tap(net: str) -> bool:
+    return net == "EB" or re.fullmatch(r"tap\d\d", net) is not None
+
+
+def sensed(net: str) -> str:
+    """The router's name for a tap's sense wire: its own strap and column, joined to the
+    tap's net only at the unit's head."""
+    return net + "~s" if is_tap(net) else net
+
+
+def flip(level: str) -> str:
+    return "t" if level == "b" else "b"
+
+
+def hops(units, starts):
+    """Distance in units from the strings' starts (E8, NT, VREF) to every node."""
+    at = defaultdict(list)
+    for d in units:
+        a, b = d["nets"][:2]
+        at[a].append(b)
+        at[b].append(a)
+    dist = {n: 0 for n in starts}
+    todo = deque(starts)
+    while todo:
+        n = todo.popleft()
+        for m in at[n]:
+            if m not in dist and m != "VSS":
+                dist[m] = dist[n] + 1
+                todo.append(m)
+    dist["VSS"] = 10 ** 6
+    return dist
+
+
+def chains(units, forced, dist):
+    """The series chains of a group of units, each a list of (device, node in, node out)
+    from one junction (a node not on exactly two of the group's units, or forced) to the
+    next, oriented away from the string's start."""
+    at = defaultdict(list)
+    for d in units:
+        for n in d["nets"][:2]:
+            at[n].append(d)
+    junction = lambda n: len(at[n]) != 2 or n in forced
+    used, out = set(), []
+
+    def walk(node, dev):
+        seq = []
+        while not junction(node):
+            nxt = [x for x in at[node] if x is not dev][0]
+            other = [n for n in nxt["nets"][:2] if n != node][0]
+            seq.append((nxt, node, other))
+            used.add(nxt["name"])
+            dev, node = nxt, other
+        return seq
+
+    for d in units:
+        if d["name"] in used:
+            continue
+        used.add(d["name"])
+        a, b = d["nets"][:2]
+        back = walk(a, d)
+        fwd = walk(b, d)
+        seq = [(x, o, n) for x, n, o in reversed(back)] + [(d, a, b)] + fwd
+        if dist[seq[0][1]] > dist[seq[-1][2]]:
+            seq = [(x, o, n) for x, n, o in reversed(seq)]
+        out.append(seq)
+    return out
+
+
+class Strip:
+    """One row of the resistor array in slots: units of serpentine segments and dummies."""
+
+    def __init__(self, other):
+        self.slots = []           # {"t": net, "b": net} or None (a dummy)
+        self.jumps = []           # (slot, slot + 1, level)
+        self.pins = []            # (slot, level, router net, "cur" or "sense")
+        self.other = other        # nets with devices other than the units
+
+    def chain(self, seq, h0, string=False):
+        """A segment: unit i has its node in at level h0 (i even) or the other; adjacent
+        units join at the shared node's level."""
+        n = len(seq)
+        for i, (dev, a, b) in enumerate(seq):
+            la = h0 if i % 2 == 0 else flip(h0)
+            k = len(self.slots)
+            self.slots.append({la: a, flip(la): b, "dev": dev})
+            if i == 0:
+                self.pins.append((k, la, a, "cur"))
+                if string and is_tap(a):
+                    self.pins.append((k, la, sensed(a), "sense"))
+            else:
+                self.jumps.append((k - 1, k, la))
+                if a in self.other or is_tap(a):
+                    self.pins.append((k, la, sensed(a), "sense"))
+            if i == n - 1:
+                self.pins.append((k, flip(la), b, "cur"))
+                if string and b == "EB":
+                    self.pins.append((k, flip(la), sensed(b), "sense"))
+        return h0 if n % 2 == 0 else flip(h0)      # the level of the segment's end
+
+    def dummies(self, n):
+        self.slots += [None] * n
+
+    def reverse(self):
+        m = len(self.slots) - 1
+        self.slots.reverse()
+        self.jumps = [(m - b, m - a, lv) for a, b, lv in self.jumps]
+        self.pins = [(m - k, lv, net, kind) for k, lv, net, kind in self.pins]
+
+    def pad(self, width):
+        extra = width - len(self.slots)
+        self.slots = [None] * (extra // 2) + self.slots + [None] * (extra - extra // 2)
+        self.jumps = [(a + extra // 2, b + extra // 2, lv) for a, b, lv in self.jumps]
+        self.pins = [(k + extra // 2, lv, net, kind) for k, lv, net, kind in self.pins]
+
+    def draw(self, offset) -> Row:
+        row = Row("r", 1.6 + offset)
+        xs = []
+        for slot in self.slots:
+            xs.append(row.x + RES_PITCH / 2)
+            row.place(RES_PITCH, lambda s, x, y: ([], (x, y, x + RES_PITCH, y + RES_H)))
+        y = 0.2
+        for xc in xs:
+            res_unit(row.s, xc, y)
+        for a, b, lv in self.jumps:
+            y0, y1 = head_y(y, lv)
+            row.s.rect(MET1, xs[a] - 0.97, y0, xs[b] + 0.97, y1)
+        # dummies: each run joined on met1 at both heads, and head to head over its first
+        # unit (so both ends are one net), one pin to VSS
+        k = 0
+        while k < len(self.slots):
+            if self.slots[k] is not None:
+                k += 1
+                continue
+            j = k
+            while j + 1 < len(self.slots) and self.slots[j + 1] is None:
+                j += 1
+            for lv in "bt":
+                y0, y1 = head_y(y, lv)
+                row.s.rect(MET1, xs[k] - 0.97, y0, xs[j] + 0.97, y1)
+            row.s.rect(MET1, xs[k] + 0.3, y + 0.03, xs[k] + 0.97, y + RES_H - 0.03)
+            row.pins.append(("VSS", xs[k] - 0.55, y + RES_H - 1.08, STUB))
+            k = j + 1
+        for k, lv, net, kind in self.pins:
+            xr, w = (xs[k] - 0.55, RISER) if kind == "cur" else (xs[k] + 0.07, SENSE)
+            yc = sum(head_y(y, lv)) / 2
+            (row.pins if lv == "t" else row.pins_below).append((net, xr, yc, w))
+        return row
+
+
+def interleaved_rows(devices) -> list[Row]:
+    """The array of 0bf82e3 (design review B1): R1, R2 and R3 interleaved unit by unit over
+    three rows, two dummies at each row end and a row of dummies below and above; every
+    unit's two ends on its nets' 0.32 um straps in the channel above its row."""
+    res = {k: [d for d in devices if re.match(k, d["name"])] for k in ("xr1", "xr2", "xr3")}
+    units = interleave(res, sum(map(len, res.values())))
+    per = -(-len(units) // 3)
+    rows = []
+    for body in [[]] + rows_of(units, per) + [[]]:
+        r = Row("r")
+        pad = per + 4 - len(body)
+        ends = [("VSS", "VSS")] * (pad // 2) + [tuple(d["nets"][:2]) for d in body] + \
+            [("VSS", "VSS")] * (pad - pad // 2)
+        for a, b in ends:
+            r.place(RES_PITCH, lambda s, x, y, a=a, b=b: (res_unit_riser(s, x + RES_PITCH / 2, y, a, b),
+                                                          (x, y, x + RES_PITCH, y + RES_H)))
+        rows.append(r)
+    return rows
+
+
+def resistor_rows(devices, ports) -> tuple[list[Row], set]:
+    """The array, bottom to top: dummies, R2/R3, R1 (fixed branches, sections 0-3), R1
+    (sections 4-7, right to left, the fixed string), R2/R3, dummies; and the wide nets."""
+    units = [d for d in devices if d["model"].endswith("res_high_po")]
+    other = {n for d in devices if not d["model"].endswith("res_high_po") for n in d["nets"]}
+    forced = set(ports) | {"VSS"}
+    dist = hops(units, ["E8", "NT", "VREF"])
+    group = lambda p: [d for d in units if re.fullmatch(p + r"_\d+", d["name"])]
+    fixed = sorted(chains(group("xr1f"), forced, dist), key=len)
+    sections = [(chains(group(f"xr1s{j}"), forced, dist)[0], chains(group(f"xr1h{j}"), forced, dist))
+                for j in range(8)]
+    r2 = sorted(chains(group("xr2"), forced, dist), key=len)      # two tail units, the string
+    r3 = chains(group("xr3"), forced, dist)[0]
+    assert len(fixed[-1]) == 7 and len(r2[-1]) == 81 and len(r3) == 66
+
+    # R1: the fixed part's branches (ending on tap63 at the bottom), sections 0-3 left to
+    # right; sections 4-7 and the fixed part's string in the row above, right to left
+    ra, rb = Strip(other), Strip(other)
+    for seq in fixed[:-1]:
+        end_b = seq[-1][2] == "tap63"
+        ra.chain(seq, ("b" if len(seq) % 2 == 0 else "t") if end_b else "t")
+    level = "b"
+    for j, (string, branches) in enumerate(sections):
+        strip = ra if j < 4 else rb
+        if j == 4:
+            level = flip(level)       # the top of the row below is the bottom of this one
+        h0 = level
+        level = strip.chain(string, h0, string=True)
+        for seq in branches:
+            strip.chain(seq, h0)
+    rb.chain(fixed[-1], "t")
+    rb.reverse()
+
+    # R2 and R3: mirrored segments in the two outer rows
+    cut = lambda seq, sizes: [seq[sum(sizes[:i]):sum(sizes[:i + 1])] for i in range(len(sizes))]
+    p2 = cut(r2[-1], [7, 14, 14, 7, 7, 13, 12, 7])
+    p3 = cut(r3, [11] * 6)
+    oa, ob = Strip(other), Strip(other)
+    for strip, (a, b, c, d), (e, f, g) in ((oa, p2[:4], p3[:3]), (ob, p2[4:], p3[3:])):
+        for seq in (a, e, b, f, c, g, d):
+            strip.chain(seq, "b")
+    for seq in r2[:-1]:
+        ob.chain(seq, "b")
+    strips = [oa, ra, rb, ob]
+    width = max(len(x.slots) for x in strips) + 4
+    for x in strips:
+        x.pad(width)
+    bottom, top = Strip(other), Strip(other)
+    bottom.dummies(width)
+    top.dummies(width)
+    rows = [x.draw(RES_PITCH / 2 * (i % 2)) for i, x in enumerate([bottom, oa, ra, rb, ob, top])]
+    wide = {net for x in strips for _, _, net, kind in x.pins if kind == "cur"}
+    return rows, wide
+
+
+def build(out: Path, strings: bool = False):
     devices, ports = read_netlist()
     by = lambda prefix: [d for d in devices if re.match(prefix, d["name"])]
     res = {"r1": by(r"xr1"), "r2": by(r"xr2"), "r3": by(r"xr3")}
@@ -268,10 +540,6 @@ def build(out: Path):
     def mos_at(row, dev):
         row.place(dev["w"] + 1.2, lambda s, x, y, d=dev: mos(s, x + 0.6, y, d))
 
-    def res_at(row, a, b):
-        row.place(RES_PITCH, lambda s, x, y: (res_unit(s, x + RES_PITCH / 2, y, a, b),
-                                              (x, y, x + RES_PITCH, y + RES_H)))
-
     rows: list[Row] = []
     # leakage replica
     for chunk in rows_of(leak, 4):
@@ -279,26 +547,21 @@ def build(out: Path):
         for d in chunk:
             mos_at(r, d)
         rows.append(r)
-    # resistor array: R1, R2, R3 interleaved over three rows, dummies at both ends of each
-    # row, and a row of dummies above and below
-    units = interleave(res, sum(map(len, res.values())))
-    per = -(-len(units) // 3)
-    for body in [[]] + rows_of(units, per) + [[]]:
-        r = Row("r")
-        pad = per + 4 - len(body)
-        for _ in range(pad // 2):
-            res_at(r, "VSS", "VSS")
-        for d in body:
-            res_at(r, d["nets"][0], d["nets"][1])
-        for _ in range(pad - pad // 2):
-            res_at(r, "VSS", "VSS")
-        rows.append(r)
-    # tap tree: level 0 in two rows (taps in code order), level 1, levels 2..5
+    # resistor array, with a row of dummies below and above
+    if strings:
+        array, wide = resistor_rows(devices, ports)
+    else:
+        array, wide = interleaved_rows(devices), set()
+    rows += array
+    # tap tree: level 0 in two rows (taps in code order; each source on its tap's sense
+    # wire), level 1, levels 2..5
     lvl = lambda k: [d for d in tree if d["name"].startswith(f"xmt{k}_")]
     for chunk in [lvl(0)[:32], lvl(0)[32:], lvl(1), lvl(2) + lvl(3) + lvl(4) + lvl(5)]:
         r = Row("n")
         for d in chunk:
             mos_at(r, d)
+        if strings:
+            r.pins = [(sensed(net),) + tuple(rest) for net, *rest in r.pins]
         rows.append(r)
     # the pnp array, the replica chain, the inverters' nfets; then the inverters' pfets
     r = Row("n")
@@ -331,7 +594,7 @@ def build(out: Path):
     for r in rows:
         r.close()
 
-    wire(rows, ports, top)
+    wire(rows, ports, top, wide)
     out.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(str(out))
     return lib
@@ -357,12 +620,12 @@ def read_kit_pnp():
 
 # ---- wiring -----------------------------------------------------------------------------
 
-def left_edge(spans):
+def left_edge(spans, gap=STUB + 0.3):
     """Tracks for straps (net, x0, x1): a track holds straps that do not overlap."""
     tracks, ends = {}, []
     for net, a, b in sorted(spans, key=lambda t: t[1]):
         for t, end in enumerate(ends):
-            if a - end >= STUB + 0.3:
+            if a - end >= gap:
                 ends[t] = b
                 break
         else:
@@ -372,12 +635,27 @@ def left_edge(spans):
     return tracks, len(ends)
 
 
-def assign_columns(rows, ports):
-    """A met3 column for each net with pins in more than one channel, and for each port
-    (up to the top edge). Column slots are COL apart; a slot is free over a range of rows."""
-    span = {}
+def channel_pins(rows):
+    """Pins by channel: channel i (above row i) takes row i's pins and the bottom-head pins
+    of row i + 1, each as (net, x, (row, y in the row), riser width)."""
+    chans = [[] for _ in rows]
     for i, r in enumerate(rows):
-        for net, x, _ in r.pins:
+        for p in r.pins:
+            chans[i].append((p[0], p[1], (i, p[2]), p[3] if len(p) > 3 else STUB))
+        for p in r.pins_below:
+            assert i > 0, "a bottom-head pin with no channel below"
+            chans[i - 1].append((p[0], p[1], (i, p[2]), p[3]))
+    return chans
+
+
+def assign_columns(rows, ports, wide=frozenset(), chans=None):
+    """A met3 column for each net with pins in more than one channel, and for each port
+    (up to the top edge). Column slots are COL apart (a wide net's column takes two); a
+    slot is free over a range of rows."""
+    chans = chans if chans is not None else channel_pins(rows)
+    span = {}
+    for i, pins in enumerate(chans):
+        for net, x, _, _ in pins:
             lo, hi, xs = span.get(net, (i, i, []))
             span[net] = (min(lo, i), max(hi, i), xs + [x])
     last = len(rows)                 # the top edge
@@ -395,40 +673,58 @@ def assign_columns(rows, ports):
     width = max(r.x for r in rows)
     cols = {}
     for net, lo, hi, xc in sorted(want, key=lambda t: t[1] - t[2]):
+        need = 2 if net in wide else 1
         best = None
         for d in range(0, int(width / COL) * 2 + 2):
             for k in (int(xc / COL) + d, int(xc / COL) - d):
-                if k < 2 or k * COL > width - 1:
+                if k < 2 or (k + need - 1) * COL > width - 1:
                     continue
-                if all(b < lo or a > hi for a, b in busy.get(k, [])):
+                if all(b < lo or a > hi for j in range(k, k + need) for a, b in busy.get(j, [])):
                     best = k
                     break
             if best is not None:
                 break
         assert best is not None, f"no column for {net}"
-        busy.setdefault(best, []).append((lo, hi))
-        cols[net] = (best * COL, lo, hi)
+        for j in range(best, best + need):
+            busy.setdefault(j, []).append((lo, hi))
+        cols[net] = ((best + (need - 1) / 2) * COL, lo, hi)
     return cols
 
 
-def wire(rows, ports, cell):
-    cols = assign_columns(rows, ports)
+def cuts(s, layer, size, space, enc, x0, y0, x1, y1):
+    """A grid of cuts inside the overlap (x0..x1, y0..y1) of two wires, enc from its edges."""
+    s.contacts(layer, size, space, x0 + enc, y0 + enc, x1 - enc, y1 - enc)
+
+
+def wire(rows, ports, cell, wide=frozenset()):
+    chans = channel_pins(rows)
+    cols = assign_columns(rows, ports, wide, chans)
+    # a wide net's strap is wide in the resistor array's channels
+    near = lambda i: rows[i].kind == "r" or (i + 1 < len(rows) and rows[i + 1].kind == "r")
+    wide_at = {(net, i) for net in wide for i in range(len(rows)) if near(i)}
+    strap_w = lambda net, i: WIDE if (net, i) in wide_at else STUB
+    col_w = lambda net: COL_WIDE if net in wide else COL_W
     s = Shapes()
     y = 0.0
     for i, r in enumerate(rows):
         spans = {}
-        for net, x, _ in r.pins:
+        for net, x, _, w in chans[i]:
             a, b = spans.get(net, (x, x))
-            spans[net] = (min(a, x), max(b, x))
+            spans[net] = (min(a, x - w / 2), max(b, x + w / 2))
         for net, (xc, lo, hi) in cols.items():
-            if net in spans:
+            if lo <= i <= hi and net in spans:
                 a, b = spans[net]
-                spans[net] = (min(a, xc), max(b, xc))
-        r.tracks, r.ntracks = left_edge([(n, a - STUB / 2, b + STUB / 2) for n, (a, b) in spans.items()])
+                spans[net] = (min(a, xc - col_w(net) / 2), max(b, xc + col_w(net) / 2))
+        tracks, n = left_edge([(net, a, b) for net, (a, b) in spans.items()])
+        heights = [STUB] * n
+        for net, t in tracks.items():
+            heights[t] = max(heights[t], strap_w(net, i))
         r.y = y
         r.chan = y + r.top + 0.6
+        base = [r.chan + 0.3 + sum(heights[:t]) + 0.3 * t for t in range(n)]
+        r.track_y = {net: base[t] + heights[t] / 2 for net, t in tracks.items()}
         r.spans = spans
-        y = r.chan + 0.3 + r.ntracks * TRACK + 0.5
+        y = r.chan + 0.3 + sum(heights) + 0.3 * n + 0.5
     top_y = y + 1.0
     for r in rows:
         for p in r.s.polys:
@@ -437,30 +733,41 @@ def wire(rows, ports, cell):
         for ref in r.refs:
             ref.origin = (ref.origin[0], snap(ref.origin[1] + r.y))
             cell.add(ref)
-        track_y = lambda net: r.chan + 0.3 + r.tracks[net] * TRACK + STUB / 2
+    for i, r in enumerate(rows):
         for net, (a, b) in r.spans.items():
-            ty = track_y(net)
-            s.rect(MET2, a - STUB / 2, ty - STUB / 2, b + STUB / 2, ty + STUB / 2)
-        for net, x, py in r.pins:
-            ty = track_y(net)
-            s.rect(MET1, x - STUB / 2, r.y + py, x + STUB / 2, ty + STUB / 2)
-            s.rect(VIA1, x - 0.075, ty - 0.075, x + 0.075, ty + 0.075)
+            ty, h = r.track_y[net], strap_w(net, i)
+            s.rect(MET2, a, ty - h / 2, b, ty + h / 2)
+        for net, x, (j, py), w in chans[i]:
+            ty, h = r.track_y[net], strap_w(net, i)
+            yh = rows[j].y + py
+            s.rect(MET1, x - w / 2, min(yh, ty - h / 2), x + w / 2, max(yh, ty + h / 2))
+            if h <= STUB + 1e-9:
+                s.rect(VIA1, x - 0.075, ty - 0.075, x + 0.075, ty + 0.075)
+            else:
+                cuts(s, VIA1, 0.15, 0.17, 0.085, x - w / 2, ty - h / 2, x + w / 2, ty + h / 2)
     for net, (xc, lo, hi) in cols.items():
-        ys = [rows[i].chan + 0.3 + rows[i].tracks[net] * TRACK + STUB / 2
-              for i in range(lo, min(hi, len(rows) - 1) + 1) if net in rows[i].tracks]
-        y0, y1 = min(ys), (top_y if hi == len(rows) else max(ys))
-        s.rect(MET3, xc - COL_W / 2, y0 - 0.2, xc + COL_W / 2, y1 + 0.2)
-        for ty in ys:
-            s.rect(VIA2, xc - 0.1, ty - 0.1, xc + 0.1, ty + 0.1)
-            s.rect(MET2, xc - 0.2, ty - STUB / 2, xc + 0.2, ty + STUB / 2)
+        ys = [(rows[i].track_y[net], strap_w(net, i)) for i in range(lo, min(hi, len(rows) - 1) + 1)
+              if net in rows[i].track_y]
+        cw = col_w(net)
+        y0 = min(ty - h / 2 for ty, h in ys) - 0.1
+        y1 = top_y + 0.2 if hi == len(rows) else max(ty + h / 2 for ty, h in ys) + 0.1
+        s.rect(MET3, xc - cw / 2, y0, xc + cw / 2, y1)
+        for ty, h in ys:
+            if net in wide:
+                s.rect(MET2, xc - cw / 2, ty - h / 2, xc + cw / 2, ty + h / 2)
+                cuts(s, VIA2, 0.2, 0.2, 0.09, xc - cw / 2, ty - h / 2, xc + cw / 2, ty + h / 2)
+            else:
+                s.rect(VIA2, xc - 0.1, ty - 0.1, xc + 0.1, ty + 0.1)
+                s.rect(MET2, xc - 0.2, ty - STUB / 2, xc + 0.2, ty + STUB / 2)
         if hi == len(rows):
-            s.rect(MET3_PIN, xc - COL_W / 2, y1 - 0.6, xc + COL_W / 2, y1 + 0.2)
-            cell.add(gdstk.Label(net, (xc, y1 - 0.2), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
+            s.rect(MET3_PIN, xc - cw / 2, top_y - 0.6, xc + cw / 2, top_y + 0.2)
+            cell.add(gdstk.Label(net, (xc, top_y - 0.2), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
     width = max(r.x for r in rows)
     s.rect(BOUNDARY, 0, 0, width, top_y + 0.2)
     cell.add(*s.polys)
 
 
 if __name__ == "__main__":
-    target = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "gds" / "core.gds"
-    build(target)
+    args = [a for a in sys.argv[1:] if not a.startswith("--")]
+    target = Path(args[0]) if args else ROOT / "build" / "gds" / "core.gds"
+    build(target, strings="--strings" in sys.argv)

@@ -69,3 +69,38 @@ def test_pnps_form_a_3x3_grid(drawn):
     xs = sorted({round(r.origin[0], 3) for r in pnps})
     ys = sorted({round(r.origin[1], 3) for r in pnps})
     assert len(xs) == len(ys) == 3
+
+
+def test_strings_array_senses_every_tap_once_on_its_own_wire():
+    devices, ports = core.read_netlist()
+    rows, wide = core.resistor_rows(devices, ports)
+    pins = [p for r in rows for p in r.pins + r.pins_below]
+    sense = [p[0] for p in pins if p[0].endswith("~s")]
+    taps = {"EB"} | {f"tap{k:02d}" for k in range(1, 64)}
+    assert sorted(sense) == sorted(t + "~s" for t in taps)
+    # the sense wires carry no current: none of them is a wide (current) net
+    assert not {p[0] for p in pins} & {t + "~s" for t in taps} & wide
+    # every net of a string's current is wide, the ports among them
+    assert {"E8", "EB", "NT", "VREF", "VSS", "tap63", "tap56", "tap32"} <= wide
+
+
+def test_strings_array_joins_adjacent_units_only():
+    devices, ports = core.read_netlist()
+    units = [d for d in devices if d["model"].endswith("res_high_po")]
+    forced = set(ports) | {"VSS"}
+    dist = core.hops(units, ["E8", "NT", "VREF"])
+    strip = core.Strip(set())
+    for seq in core.chains(units, forced, dist):
+        strip.chain(seq, "b")
+    assert sum(1 for s in strip.slots if s) == len(units) == 273
+    for a, b, level in strip.jumps:
+        assert b == a + 1 and strip.slots[a][level] == strip.slots[b][level]
+
+
+def test_strings_layout_builds(tmp_path):
+    out = tmp_path / "strings.gds"
+    core.build(out, strings=True)
+    lib = gdstk.read_gds(str(out))
+    cell = [c for c in lib.cells if c.name == "core"][0]
+    bodies = [p for p in cell.polygons if (p.layer, p.datatype) == core.POLYRES]
+    assert len(bodies) > 273

@@ -24,6 +24,11 @@
 *     the leakage replica; -Im(Y)/omega at 100 kHz)
 *   code 32, -40 to 125 C ("tc T MV" lines): box_ppm ((max - min) / (VREF(27) 165 C)), tzero_c
 *     (temperature of VREF's maximum), vref_m40_mv, vref_125_mv
+* and from its post script (layout/metal.py, a DC solve of the resistors of the core netlist
+* in the run folder, cells.spice, every poly unit at 3.21 kOhm): r1_metal_pct, r2_metal_pct,
+* r3_metal_pct (the largest metal inside R1(k) over the taps, R2 and R3, in % of one unit),
+* r1_step_metal_pct (the largest change of a tap step's dR1/R1 by the metal) and
+* ratio_metal_pct (R3/R2 against 66/81.5); all 0 on the schematic
 .include ../../blocks/core.spice
 
 vdd VDD 0 {vdd}
