@@ -8,7 +8,8 @@ via, contact and gate-poly resistors: 141,399 resistors on 4,092 nodes for the c
 the sub-nodes without capacitance there). A trim sweep on it stalls. This script keeps every
 path's resistance between device pins and prunes the rest, net by net:
 
-* Kept nodes are the device pins and the ports. Every other node is eliminated exactly
+* Kept nodes are the device pins, the ports and each net's piece that bears the net's own
+  name (signoff names one, for the benches' probes). Every other node is eliminated exactly
   (its net's Schur complement onto the kept nodes: series and star-mesh elimination in
   one step, parallel resistors merged).
 * The elimination fills in weak couplings between pins; those are dropped, the weakest
@@ -304,6 +305,8 @@ def reduce(lines: list[str], ground: str = GROUND, tol: float = TOL) -> tuple[li
             pin_nodes.add(node)
             free_only[node] &= current_free(model, k, names)
     kept = (pin_nodes - {n for n in pin_nodes if free_only[n]}) | ports
+    # the piece that bears its net's own name stays, so that a bench can probe the net
+    kept |= {a for a, _, _ in nl.res if a == net_of(a)} | {b for _, b, _ in nl.res if b == net_of(b)}
 
     by_net = defaultdict(lambda: defaultdict(float))
     for a, b, r in nl.res:

@@ -467,3 +467,94 @@ a run at tt / ss_cold / ff_hot; the machine was shared, so pairs run together co
     (start, iref, loop's op deck) then had its later ops at zero sources (VREF 1e-24 V),
     as 36 found with stepping on. Kept: only the vref bench, whose deck has one op, tries
     Newton first; every other bench keeps the transient op alone.
+
+## The core's metal (design review B1)
+
+Both configurations now extract the core with the metal's resistance (`parasitics = "rc"`);
+every bench simulates `layout/pex.py`'s pruning of Magic's RC netlist,
+build/extracted/core_rc.spice (`make gds`). `layout/metal.py` solves the resistive network
+alone (poly units at 3.21 kOhm, MOS and pnps open, 1 A into EB with the eight array emitters
+at 0 V): R1(k) at each tap's sense pin, R2 (NT to VSS), R3 (VREF to VSS); `tests/test_pex.py`
+holds the pruned netlist to Magic's on every tap, step, R2 and R3, and the block bench
+`blk_core` prints the figures of the netlist it ran (its post script).
+
+60. **Magic's RC extraction loses two pnp collectors.** `signoff extract` (rc) refused the
+    netlist: "Magic changed the circuit: pnp_05v5_w3p40l3p40: 3 in the layout, 2 in the
+    schematic". In Magic's res.ext the collectors of the bottom-left and bottom-middle cells
+    of the 3x3 array got a terminal node (label0x.t574) with no rnode and no resistor, the
+    other seven the substrate's node. The interleaved array of 0bf82e3 did it in 1 of 5
+    runs of the same GDS (the same file passed twice right after); the serpentine array
+    below in every one of about 20 runs, with each of: the collector rings tied to the row's
+    tie on met1 and the base rings to them (li links removed), the rings joined in one p+
+    diffusion, 64/59 (Magic's pwell) drawn round each base, the tie strip under the block
+    removed, the block 1 um to the right, the pnp row moved to the bottom of the core, E8
+    narrow. Magic's pnp device takes "pwell,space/w" beside the base as its collector;
+    which tile it lands on seems to follow Magic's own ordering, not the layout's. Not
+    solved: `make gds` tries the extraction three times (the interleaved array then fails
+    about 1 time in 125), and the serpentine array is `layout/core.py --strings`, not the
+    default. Its figures below come from Magic's own RC output of it (rc/flat.spice, which
+    signoff writes before it refuses), named with the C extraction's nets (the two lost
+    collectors put on VSS): a scratch path, not a sign-off.
+61. **Pruning.** Magic's netlist of the interleaved core: 141,395 resistors, 15,895
+    capacitors, 4,092 nodes; 140,094 of the resistors a dense mesh on VSS (signoff has
+    already eliminated the sub-nodes with no capacitance). `layout/pex.py` keeps the device
+    pins and ports, takes every net's Schur complement onto them (exact), drops the weakest
+    fill by leverage while every pin-to-pin resistance of the net stays within 0.1 %
+    (checked exactly, net by net; 0.082 % worst), and lets hubs stay as nodes where that is
+    smaller. Pins that carry no DC current (MOS gates and bulks, the poly units' bulks, both
+    ends of a dummy unit) land on their nearest kept pin. Result: 1,251 resistors, 1,128
+    capacitors; `signoff run signoff/core.toml --only lvs,pex` passes (6178 fF of wiring,
+    as the C netlist's, couplings under 1 fF counted at both nets). The first version kept
+    the couplings on the sub-nodes they came on (1,648 resistors, 2,056 capacitors): the
+    trim bench at tt took 26.4 minutes (C netlist: 2.8); `rusage` on four codes: factor time
+    34.1 s against 2.85 s, 7,165 against 4,984 iterations. Each pair of nets' kept
+    couplings as one capacitor between the nets' main nodes (the port, else the node with
+    the most capacitance), the capacitors to VSS at its port, and the current-free pins
+    landed: factor 9.4 s, 25.5 s for the four codes against 12.4 s. KLU was slower (74.6 s,
+    37,037 iterations). Bench times at tt (wall clock, 8 cores shared with other sessions'
+    runs): vref 31.6 s RC against 22.1 s C, trim 417.5 s against 169.9 s, tc in the
+    figures of the report; the longest single run stays under the 8 minutes CI aims at.
+62. **Before** (the interleaved array, `signoff sim signoff/micvref.toml trim --corner tt
+    --samples 0 -j 1 --out build/trim_before`): steps 1.593-2.427 mV; the largest 49-50
+    2.427, 48-49 2.374, 23-24 2.291, 22-23 2.066, 56-57 2.043 mV, the smallest 62-63
+    1.593 mV (the C netlist: 1.687-1.819 mV). trim_step fails (2.427 > 2); range 940.9 /
+    1055.1 mV met; ladder_deviation 2.55 mV and ladder_trim_cost 2.97 mV against the
+    committed ladder. The same with the final pruning: 1.597-2.427 mV (the DC figures do
+    not depend on where the capacitors land). Metal (`layout/metal.py`): up to 19.3 % of a
+    unit inside R1(k) (at EB), one tap step up to +39.2 % (code 49), R2 87.6 % and R3
+    73.7 % of a unit (1.07 % and 1.12 %), R3/R2 +0.041 %.
+63. **The serpentine array** (`layout/core.py --strings`): each string in segments of
+    adjacent units joined head to head by met1 jumpers over the heads' contact grids; R1's
+    sections in order in the two middle rows (fixed part's branches and sections 0-3, then
+    sections 4-7 and the fixed part's string right to left, so 3 and 4 meet across one
+    channel), each section's string followed by its shunt branches, the string's start at
+    the level where the last section ended; R2 and R3 in mirrored segments in the two outer
+    rows (R3 6 x 11, R2 7-14 units), so all three are centred on the array; each tap sensed
+    at its own unit's head on its own wire (tap~s); the nets of a string's current on 1.2 um
+    straps, 0.7 um risers with via1 grids, 1.4 um columns with via2 grids. DRC (Magic and
+    KLayout) and LVS clean on the first run; 91,572 um2 (81,223 before). Metal (scratch
+    path of 60): R1(k) 3.0-4.6 % of a unit, the largest step change 2.10 % (code 56, a
+    section boundary), R2 25.2 % and R3 21.4 % of a unit (0.31 % and 0.32 % a unit: the
+    jumpers are alike), R3/R2 +0.014 %. Trim bench on it (scratch configuration: the
+    project's with this layout and netlist; `--corner tt,ss_cold,ff_hot -j 3`, 372 s):
+    steps 1.706-1.824 mV at tt (largest 7-8 1.824, 55-56 1.824, 31-32 1.820, 40-41 1.814),
+    1.700-1.820 at ss_cold (7-8 1.820, 55-56 1.816), 1.708-1.827 at ff_hot (55-56 1.827,
+    7-8 1.826): every step under the 1.9 mV design target, within 0.01 mV of the C
+    netlist's; range 943.2-944.5 / 1054.4-1055.1 mV; ladder_deviation 0.14-0.52 mV and
+    ladder_trim_cost 0.21-0.88 mV against the committed ladder (bounds 1.8 and 0.9). `vref`
+    at tt: 1000.17 mV, IREF 5.058 uA. The committed ladder is not regenerated (`make
+    ladder`): the sign-off still runs on the interleaved array.
+    Each net's piece that bears the net's own name is kept by the pruning (the benches
+    probe xcore.e8 and the taps; `blk_core` stopped with "ideal loops not settled" when
+    those had gone).
+64. **The metal row.** `blk_core` prints r1_metal_pct, r2_metal_pct, r3_metal_pct,
+    r1_step_metal_pct and ratio_metal_pct (layout/metal.py on the run folder's
+    cells.spice). Row `tap_step_metal`: r1_step_metal_pct at most 4 %, since a tap step's
+    relative change by the metal moves that VREF step by the same fraction and 4 % takes the
+    largest nominal step (1.826 mV) to the 1.9 mV design target. The interleaved array
+    fails it (39.2 %), the serpentine array meets it (2.10 %).
+65. **Planted fault** `tests/faults/section_out_of_order.patch` (on `--strings`): section 3
+    drawn first, left of section 0, so taps 41 and 32 join by long straps carrying I_P:
+    r1_step_metal_pct 8.34 % at code 32 (clean: 2.10 % at code 56). No `[[fault]]` entry
+    yet: its build would need the serpentine array as the default and Magic's RC extraction
+    to accept it (60).
