@@ -510,10 +510,13 @@ holds the pruned netlist to Magic's on every tap, step, R2 and R3, and the block
     34.1 s against 2.85 s, 7,165 against 4,984 iterations. Each pair of nets' kept
     couplings as one capacitor between the nets' main nodes (the port, else the node with
     the most capacitance), the capacitors to VSS at its port, and the current-free pins
-    landed: factor 9.4 s, 25.5 s for the four codes against 12.4 s. KLU was slower (74.6 s,
+    landed: factor 9.4 s, 25.5 s for the four codes against 12.4 s (with each net's own-named
+    piece kept, below: 1,263 resistors, 1,131 capacitors). KLU was slower (74.6 s,
     37,037 iterations). Bench times at tt (wall clock, 8 cores shared with other sessions'
-    runs): vref 31.6 s RC against 22.1 s C, trim 417.5 s against 169.9 s, tc in the
-    figures of the report; the longest single run stays under the 8 minutes CI aims at.
+    runs): vref 31.6 s RC against 22.1 s C, trim 417.5 s against 169.9 s (7.0 against 2.8
+    minutes; the trim run is one ngspice run), tc 194.5 s (on the serpentine array's RC
+    netlist, 21.9 ppm/C) against 144.1 s (21.8 ppm/C): the longest single run stays under
+    the 8 minutes CI aims at, with little margin for the trim bench on 2 cores.
 62. **Before** (the interleaved array, `signoff sim signoff/micvref.toml trim --corner tt
     --samples 0 -j 1 --out build/trim_before`): steps 1.593-2.427 mV; the largest 49-50
     2.427, 48-49 2.374, 23-24 2.291, 22-23 2.066, 56-57 2.043 mV, the smallest 62-63
