@@ -515,7 +515,8 @@ holds the pruned netlist to Magic's on every tap, step, R2 and R3, and the block
     37,037 iterations). Bench times at tt (wall clock, 8 cores shared with other sessions'
     runs): vref 31.6 s RC against 22.1 s C, trim 417.5 s against 169.9 s (7.0 against 2.8
     minutes; the trim run is one ngspice run), tc 194.5 s (on the serpentine array's RC
-    netlist, 21.9 ppm/C) against 144.1 s (21.8 ppm/C): the longest single run stays under
+    netlist, 21.9 ppm/C; 441.1 s and 21.6 ppm/C on the interleaved array's, the machine
+    busier) against 144.1 s (21.8 ppm/C): the longest single run stays under
     the 8 minutes CI aims at, with little margin for the trim bench on 2 cores.
 62. **Before** (the interleaved array, `signoff sim signoff/micvref.toml trim --corner tt
     --samples 0 -j 1 --out build/trim_before`): steps 1.593-2.427 mV; the largest 49-50
@@ -558,6 +559,9 @@ holds the pruned netlist to Magic's on every tap, step, R2 and R3, and the block
     fails it (39.2 %), the serpentine array meets it (2.10 %).
 65. **Planted fault** `tests/faults/section_out_of_order.patch` (on `--strings`): section 3
     drawn first, left of section 0, so taps 41 and 32 join by long straps carrying I_P:
-    r1_step_metal_pct 8.34 % at code 32 (clean: 2.10 % at code 56). No `[[fault]]` entry
+    r1_step_metal_pct 8.34 % at code 32 (clean: 2.10 % at code 56). Caught by hand on a
+    patched copy in /tmp (its netlist by the scratch path of 60): `blk_core` at tt, row
+    tap_step_metal "missed: 8.33734 % (at most 4)", its largest step 1.850 mV; the clean
+    array "met: 2.10003 %", steps 1.708-1.827 mV, box 22.4 ppm/C. No `[[fault]]` entry
     yet: its build would need the serpentine array as the default and Magic's RC extraction
     to accept it (60).
