@@ -10,7 +10,8 @@ SAMPLES ?= 0
 CONFIG  := signoff/micvref.toml
 MODEL_PARAMS ?= build/signoff/micvref/spec/model/tt/model_params.json
 DEPS    := build/.deps-installed
-EXTRACTED := build/extracted/core_c.spice
+EXTRACTED := build/extracted/core_rc.spice
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # the specification's short corner names map to the locked corners
 corner_name = $(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(1)))
@@ -31,7 +32,7 @@ tables: $(DEPS)
 	$(PYTHON) -m benches.tables
 
 # the core's extraction, which every bench simulates; `make gds` always rebuilds it
-$(EXTRACTED): layout/core.py layout/pex.py blocks/core.spice | $(DEPS)
+$(EXTRACTED): layout/core.py layout/extract.tcl layout/pex.py blocks/core.spice | $(DEPS)
 	$(MAKE) gds
 
 # one bench at one corner, nominal (SAMPLES=0): make sim BENCH=loop CORNER=ss TEMP=-40
@@ -59,15 +60,16 @@ readme plots: $(DEPS)
 	$(PYTHON) -m doc.readme
 	$(PYTHON) -m doc.plots
 
-# the drawn core: GDS from layout/core.py, Magic's RC extraction pruned for the benches
-# (layout/pex.py), then DRC, LVS, extraction and its TC row
+# the drawn core: GDS and net labels from layout/core.py, Magic's RC extraction of it
+# (layout/extract.tcl), pruned for the benches (layout/pex.py); signoff checks the result
+# against the schematic (make layout, make test)
 gds: $(DEPS)
 	$(PYTHON) layout/core.py build/gds/core.gds
-	@# Magic's RC extraction sometimes gives two pnp collectors a node on no wire, and signoff
-	@# refuses the netlist (design notes 60): up to three tries
-	@ok=0; for i in 1 2 3; do signoff extract -D pex= signoff/core.toml core && { ok=1; break; }; \
-	  echo "gds: extraction try $$i failed"; done; [ $$ok = 1 ]
-	$(PYTHON) layout/pex.py build/extracted/core.spice build/extracted/core_rc.spice
+	@mkdir -p build/rcx build/extracted
+	cd build/rcx && GDS=../gds/core.gds LABELS=../gds/core.labels OUT=../extracted/core.spice \
+	  $(MAGIC) ../../layout/extract.tcl > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
+	@grep -q "^exttospice finished" build/rcx/extract.log || { tail -20 build/rcx/extract.log; echo "gds: Magic's extraction did not finish"; exit 1; }
+	$(PYTHON) layout/pex.py build/extracted/core.spice $(EXTRACTED)
 
 layout: gds
 	signoff run signoff/core.toml

@@ -1,23 +1,10 @@
-"""Layout of the core: python3 layout/core.py [--strings] [OUT.gds]  (default build/gds/core.gds).
+"""Layout of the core: python3 layout/core.py [OUT.gds]  (default build/gds/core.gds; the
+net labels for the RC extraction beside it, OUT.labels).
 
-A pin rises on met1 into the channel above its row (a resistor's bottom head drops into the
-channel below); a net is one straight met2 strap on its own track there, and a met3 column
-where it spans channels or is a port. The pnp is the kit's fixed cell, read from the kit's
-GDS at build time.
-
-The resistor array: by default the interleaved array of 0bf82e3 (interleaved_rows). With
---strings, the array that design review B1 asks for: each string is laid as serpentine segments of
-adjacent units joined head to head by short met1 jumpers over the heads' contact grids
-(one jumper a unit, all alike), so the metal in series with each unit is the same in R1,
-R2 and R3 and cancels in their ratios. R1's eight sections lie in order along two rows
-(the rows snake, so sections 3 and 4 meet across one channel), each section's string
-followed by its shunt branches; R2 and R3 share the two outer rows in mirrored segments,
-so all three have their centroid at the array's centre. Every tap is sensed at its own
-unit's head on a wire of its own (net~s) that carries no current (Kelvin). The nets that
-carry a string's current (segment ends, section boundaries, shunt joins, the ports) have
-wide straps, risers, columns and several cuts. Not the default yet: Magic's RC extraction
-of it (`signoff extract`) gives two of the pnps' collectors a node on no wire, every time
-(the interleaved array: about one run in five), and signoff then refuses it (design notes 60).
+Each string of R1, R2 and R3 runs as serpentine segments of adjacent units joined head to
+head by equal met1 jumpers, so the metal a unit carries in series is the same in all three;
+each tap is sensed at its own unit's head on a wire of its own (net~s) that carries no
+current (Kelvin).
 """
 
 from __future__ import annotations
@@ -161,26 +148,6 @@ def head_y(y, level):
     return (y + 0.03, y + 2.13) if level == "b" else (y + RES_H - 2.13, y + RES_H - 0.03)
 
 
-def res_unit_riser(s: Shapes, x, y, top, bot):
-    """The unit of the interleaved array (--interleaved): the bottom head rises on met1 along
-    the unit's left edge into the channel above, where both ends join their nets' straps."""
-    h = RES_H
-    s.rect(POLY, x - 1.0, y, x + 1.0, y + h)
-    s.rect(POLYRES, x - 1.0, y + 2.08, x + 1.0, y + h - 2.08)
-    s.rect(NPC, x - 1.095, y - 0.095, x + 1.095, y + h + 0.095)
-    for yh in (y + 0.08, y + h - 2.08):
-        for cx in (-0.71, 0.0, 0.71):
-            s.rect(LICON, x + cx - 0.095, yh, x + cx + 0.095, yh + 2.0)
-    s.rect(LI, x - 1.0, y, x + 1.0, y + 2.16)
-    s.rect(LI, x - 1.0, y + h - 2.16, x + 1.0, y + h)
-    s.contacts(MCON, 0.17, 0.19, x - 0.95, y + 0.1, x + 0.95, y + 2.06)
-    s.contacts(MCON, 0.17, 0.19, x - 0.4, y + h - 2.06, x + 0.95, y + h - 0.1)
-    s.rect(MET1, x - 0.97, y + 0.03, x + 0.97, y + 2.13)
-    s.rect(MET1, x - 0.45, y + h - 2.13, x + 0.97, y + h - 0.03)
-    pins = [(top, x + 0.5, y + h - 1.1), (bot, x - 0.81, y + 1.0)]
-    return pins
-
-
 def pnp_block(s: Shapes, cell_ref, refs, x, y, ea, e8, vss):
     """The 3x3 array of the kit's pnp cell, Q1 in the centre; bases and collectors on li to
     VSS; the eight outer emitters joined on met2, Q1's emitter up on met3."""
@@ -239,18 +206,6 @@ def tap_strip(s: Shapes, x0, x1, y, implant=PSDM):
 
 
 # ---- placement --------------------------------------------------------------------------
-
-def interleave(groups: dict[str, list], slots: int) -> list:
-    """Largest-remainder interleaving: each group spread evenly over the slots."""
-    total = sum(len(v) for v in groups.values())
-    taken = {k: 0 for k in groups}
-    order = []
-    for i in range(total):
-        k = max(groups, key=lambda k: (len(groups[k]) * (i + 1) / total - taken[k], len(groups[k])))
-        order.append(groups[k][taken[k]])
-        taken[k] += 1
-    return order
-
 
 def rows_of(items, per_row):
     return [items[i:i + per_row] for i in range(0, len(items), per_row)]
@@ -443,26 +398,6 @@ class Strip:
         return row
 
 
-def interleaved_rows(devices) -> list[Row]:
-    """The array of 0bf82e3 (design review B1): R1, R2 and R3 interleaved unit by unit over
-    three rows, two dummies at each row end and a row of dummies below and above; every
-    unit's two ends on its nets' 0.32 um straps in the channel above its row."""
-    res = {k: [d for d in devices if re.match(k, d["name"])] for k in ("xr1", "xr2", "xr3")}
-    units = interleave(res, sum(map(len, res.values())))
-    per = -(-len(units) // 3)
-    rows = []
-    for body in [[]] + rows_of(units, per) + [[]]:
-        r = Row("r")
-        pad = per + 4 - len(body)
-        ends = [("VSS", "VSS")] * (pad // 2) + [tuple(d["nets"][:2]) for d in body] + \
-            [("VSS", "VSS")] * (pad - pad // 2)
-        for a, b in ends:
-            r.place(RES_PITCH, lambda s, x, y, a=a, b=b: (res_unit_riser(s, x + RES_PITCH / 2, y, a, b),
-                                                          (x, y, x + RES_PITCH, y + RES_H)))
-        rows.append(r)
-    return rows
-
-
 def resistor_rows(devices, ports) -> tuple[list[Row], set]:
     """The array, bottom to top: dummies, R2/R3, R1 (fixed branches, sections 0-3), R1
     (sections 4-7, right to left, the fixed string), R2/R3, dummies; and the wide nets."""
@@ -518,7 +453,7 @@ def resistor_rows(devices, ports) -> tuple[list[Row], set]:
     return rows, wide
 
 
-def build(out: Path, strings: bool = False):
+def build(out: Path):
     devices, ports = read_netlist()
     by = lambda prefix: [d for d in devices if re.match(prefix, d["name"])]
     res = {"r1": by(r"xr1"), "r2": by(r"xr2"), "r3": by(r"xr3")}
@@ -548,10 +483,7 @@ def build(out: Path, strings: bool = False):
             mos_at(r, d)
         rows.append(r)
     # resistor array, with a row of dummies below and above
-    if strings:
-        array, wide = resistor_rows(devices, ports)
-    else:
-        array, wide = interleaved_rows(devices), set()
+    array, wide = resistor_rows(devices, ports)
     rows += array
     # tap tree: level 0 in two rows (taps in code order; each source on its tap's sense
     # wire), level 1, levels 2..5
@@ -560,8 +492,7 @@ def build(out: Path, strings: bool = False):
         r = Row("n")
         for d in chunk:
             mos_at(r, d)
-        if strings:
-            r.pins = [(sensed(net),) + tuple(rest) for net, *rest in r.pins]
+        r.pins = [(sensed(net),) + tuple(rest) for net, *rest in r.pins]
         rows.append(r)
     # the pnp array, the replica chain, the inverters' nfets; then the inverters' pfets
     r = Row("n")
@@ -594,9 +525,12 @@ def build(out: Path, strings: bool = False):
     for r in rows:
         r.close()
 
-    wire(rows, ports, top, wide)
+    pins, labels = wire(rows, ports, top, wide)
     out.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(str(out))
+    rows_out = [(n, *pins[n]) for n in ports] + [(n, *v) for n, v in sorted(labels.items())]
+    out.with_suffix(".labels").write_text("".join(f"{n} {x:.3f} {y:.3f} {layer} {kind}\n"
+                                                  for n, x, y, layer, kind in rows_out))
     return lib
 
 
@@ -733,10 +667,12 @@ def wire(rows, ports, cell, wide=frozenset()):
         for ref in r.refs:
             ref.origin = (ref.origin[0], snap(ref.origin[1] + r.y))
             cell.add(ref)
+    labels, pins = {}, {}
     for i, r in enumerate(rows):
         for net, (a, b) in r.spans.items():
             ty, h = r.track_y[net], strap_w(net, i)
             s.rect(MET2, a, ty - h / 2, b, ty + h / 2)
+            labels.setdefault(net.split("~")[0], ((a + b) / 2, ty, "metal2", "net"))
         for net, x, (j, py), w in chans[i]:
             ty, h = r.track_y[net], strap_w(net, i)
             yh = rows[j].y + py
@@ -762,12 +698,13 @@ def wire(rows, ports, cell, wide=frozenset()):
         if hi == len(rows):
             s.rect(MET3_PIN, xc - cw / 2, top_y - 0.6, xc + cw / 2, top_y + 0.2)
             cell.add(gdstk.Label(net, (xc, top_y - 0.2), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
+            pins[net] = (xc, top_y - 0.2, "metal3", "port")
     width = max(r.x for r in rows)
     s.rect(BOUNDARY, 0, 0, width, top_y + 0.2)
     cell.add(*s.polys)
+    return pins, labels
 
 
 if __name__ == "__main__":
-    args = [a for a in sys.argv[1:] if not a.startswith("--")]
-    target = Path(args[0]) if args else ROOT / "build" / "gds" / "core.gds"
-    build(target, strings="--strings" in sys.argv)
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "gds" / "core.gds"
+    build(target)

@@ -1,33 +1,22 @@
 """The core's netlist for simulation: python3 layout/pex.py [IN] [OUT]
-(defaults build/extracted/core.spice, Magic's RC extraction from `signoff extract
-signoff/core.toml core`, and build/extracted/core_rc.spice, which this script writes).
+(defaults build/extracted/core.spice, Magic's RC netlist from layout/extract.tcl, and
+build/extracted/core_rc.spice, which this script writes).
 
-Magic's RC netlist of the core splits every net into sub-nodes (NET__...) joined by metal,
-via, contact and gate-poly resistors: 141,399 resistors on 4,092 nodes for the core of
-0bf82e3, 140,094 of them a dense mesh on the ground net VSS (Magic had already eliminated
-the sub-nodes without capacitance there). A trim sweep on it stalls. This script keeps every
-path's resistance between device pins and prunes the rest, net by net:
+Magic's RC netlist splits every net into sub-nodes (NET.tN, NET.nN; written NET__tN here)
+joined by metal, via, contact and substrate resistors: over 60,000 resistors, most of them
+a mesh on VSS. A trim sweep on it stalls. Each net keeps the resistance between its device
+pins and ports within TOL, and loses the rest:
 
-* Kept nodes are the device pins, the ports and each net's piece that bears the net's own
-  name (signoff names one, for the benches' probes). Every other node is eliminated exactly
-  (its net's Schur complement onto the kept nodes: series and star-mesh elimination in
-  one step, parallel resistors merged).
-* The elimination fills in weak couplings between pins; those are dropped, the weakest
-  first by leverage (conductance times the effective resistance across it), as long as
-  every effective resistance between two kept nodes of the net stays within TOL of
-  Magic's. The script checks that exactly on each net after pruning and stops if not.
-* The ground net VSS: only its pins that carry DC current are kept apart (the ends of R2's
-  and R3's units, the pnps' collectors and bases, MOS sources and drains, and the port);
-  its current-free pins (the bulks of the poly units and the MOS, gates tied low, and both
-  ends of the dummy units, which LVS drops as shorted) are joined to their nearest kept
-  pin. Their metal is in series with femtofarads and nanoamps only.
-* Capacitance: an eliminated node's capacitors move to its nearest kept node of the same
-  net (least metal resistance), so every net keeps its total; those to VSS end at the VSS
-  port. Couplings between two nets that add up to less than KEEP go to VSS at both nets
-  (Magic's couplings, 5604 in the C extraction, 3.07 pF, made every transient about 4
-  times slower than the schematic); larger ones are one capacitor between the two nets'
-  main nodes (the port, else the node with the most capacitance): spread over the
-  sub-nodes they made the matrix factor 8 times slower than the C netlist's.
+* Kept nodes are the device pins, the ports and each net's labelled piece (the benches'
+  probes). Every other node is eliminated exactly (the net's Schur complement onto the kept
+  nodes), then the weakest fill dropped while every pin-to-pin resistance stays within TOL.
+* VSS: only its pins that carry DC current are kept apart; the current-free ones (bulks,
+  gates tied low, dummy units) land on their nearest kept pin.
+* Capacitance: an eliminated node's capacitors move to its nearest kept node; couplings
+  between two nets under KEEP in all go to VSS at both nets, larger ones become one
+  capacitor between the two nets' main nodes.
+* A pnp's collector is the substrate: where Magic gives it a node with no resistor, it
+  lands on VSS's port.
 """
 
 from __future__ import annotations
@@ -61,8 +50,31 @@ def value(text: str) -> float:
 
 
 def net_of(node: str) -> str:
-    """Magic names a net's sub-nodes NET__piece."""
     return node.split("__")[0]
+
+
+def from_magic(lines: list[str], name: str = "core") -> list[str]:
+    """Magic's ext2spice text: continuation lines joined, the subcircuit named, NET.piece
+    written NET__piece."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] = joined[-1].rstrip("\n") + " " + line[1:].strip() + "\n"
+        else:
+            joined.append(line)
+    out = []
+    for line in joined:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            words[1] = name
+        elif words and words[0][0] in "XxRrCc":
+            words = [words[0]] + [w if "=" in w else re.sub(r"^([^.=]+)\.([tn]\d+)$", r"\1__\2", w)
+                                  for w in words[1:]]
+        else:
+            out.append(line)
+            continue
+        out.append(" ".join(words) + "\n")
+    return out
 
 
 # ---- reading --------------------------------------------------------------------------
@@ -305,6 +317,13 @@ def reduce(lines: list[str], ground: str = GROUND, tol: float = TOL) -> tuple[li
             pin_nodes.add(node)
             free_only[node] &= current_free(model, k, names)
     kept = (pin_nodes - {n for n in pin_nodes if free_only[n]}) | ports
+    # a collector node on no resistor is the substrate, which Magic's resistance network
+    # does not hold: it lands on the ground port
+    wired = {x for a, b, _ in nl.res for x in (a, b)}
+    substrate = {words[idx[0]] for words, idx in nl.devices
+                 if "pnp" in [w for w in words if "=" not in w][-1] and words[idx[0]] not in wired}
+    if substrate and ground not in ports:
+        raise SystemExit(f"pex: pnp collectors on no wire ({', '.join(sorted(substrate))}) and no {ground} port")
     # the piece that bears its net's own name stays, so that a bench can probe the net
     kept |= {a for a, _, _ in nl.res if a == net_of(a)} | {b for _, b, _ in nl.res if b == net_of(b)}
 
@@ -321,6 +340,7 @@ def reduce(lines: list[str], ground: str = GROUND, tol: float = TOL) -> tuple[li
         rep.update(r)
         res_out += out
         worst = max(worst, e)
+    rep.update({node: ground for node in substrate})
     land = lambda node: rep.get(node, node)
 
     # capacitors: the ground net's end at its port; per pair of nets, small couplings to
@@ -379,7 +399,7 @@ def reduce(lines: list[str], ground: str = GROUND, tol: float = TOL) -> tuple[li
 def main(argv: list[str]) -> int:
     src = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "extracted" / "core.spice"
     dst = Path(argv[2]) if len(argv) > 2 else ROOT / "build" / "extracted" / "core_rc.spice"
-    lines = src.read_text().splitlines(keepends=True)
+    lines = from_magic(src.read_text().splitlines(keepends=True))
     out, n = reduce(lines)
     head = (f"* generated by layout/pex.py from {src.name}: {n['resistors_in']} resistors -> "
             f"{n['resistors']} (pin-to-pin resistance within {n['worst']:.2%}), "

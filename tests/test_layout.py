@@ -11,17 +11,6 @@ core = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(core)
 
 
-def test_interleave_spreads_each_group():
-    groups = {"a": list("a" * 124), "b": list("b" * 83), "c": list("c" * 66)}
-    order = core.interleave(groups, 273)
-    assert Counter(order) == {"a": 124, "b": 83, "c": 66}
-    for k, n in (("a", 124), ("b", 83), ("c", 66)):
-        for window in (30, 91):
-            for start in range(0, 273 - window):
-                got = order[start:start + window].count(k)
-                assert abs(got - n * window / 273) <= 1.5, (k, start, got)
-
-
 def test_left_edge_packs_without_overlap():
     spans = [("n1", 0, 5), ("n2", 1, 3), ("n3", 4, 9), ("n4", 6, 7), ("n5", 10, 12)]
     tracks, n = core.left_edge(spans)
@@ -97,10 +86,12 @@ def test_strings_array_joins_adjacent_units_only():
         assert b == a + 1 and strip.slots[a][level] == strip.slots[b][level]
 
 
-def test_strings_layout_builds(tmp_path):
-    out = tmp_path / "strings.gds"
-    core.build(out, strings=True)
-    lib = gdstk.read_gds(str(out))
-    cell = [c for c in lib.cells if c.name == "core"][0]
-    bodies = [p for p in cell.polygons if (p.layer, p.datatype) == core.POLYRES]
-    assert len(bodies) > 273
+def test_labels_name_every_net_once_and_the_ports_first(tmp_path):
+    out = tmp_path / "core.gds"
+    core.build(out)
+    rows = [ln.split() for ln in out.with_suffix(".labels").read_text().splitlines()]
+    devices, ports = core.read_netlist()
+    assert [r[0] for r in rows if r[4] == "port"] == ports
+    named = [r[0] for r in rows if r[4] == "net"]
+    assert len(named) == len(set(named))
+    assert {"E8", "EB", "tap32", "tap63"} <= set(named)

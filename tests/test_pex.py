@@ -15,7 +15,7 @@ def load(name):
 
 pex = load("pex")
 metal = load("metal")
-FULL = ROOT / "build" / "extracted" / "core.spice"          # Magic's RC netlist (make gds)
+FULL = ROOT / "build" / "extracted" / "core.spice"          # Magic's RC netlist (layout/extract.tcl)
 PRUNED = ROOT / "build" / "extracted" / "core_rc.spice"     # layout/pex.py's (make gds)
 
 NETLIST = """* core
@@ -139,11 +139,41 @@ def test_eliminated_nodes_capacitance_lands_on_a_kept_node_of_its_net():
 # ---- the core: the pruned netlist against Magic's, as `make gds` leaves them ----------------
 
 @pytest.fixture(scope="module")
-def solved():
+def solved(tmp_path_factory):
     for path in (FULL, PRUNED):
         assert path.exists(), f"{path} missing: run `make gds`"
-    full, pruned = metal.Network(FULL), metal.Network(PRUNED)
+    named = tmp_path_factory.mktemp("full") / "core.spice"
+    named.write_text("".join(pex.from_magic(FULL.read_text().splitlines(keepends=True))))
+    full, pruned = metal.Network(named), metal.Network(PRUNED)
     return full.resistances(), pruned.resistances()
+
+
+def test_magic_names_become_the_pruning_names():
+    text = [".subckt flat VDD VSS\n", "+ EA\n", "X0 E8.t3 VSS.n12 EA sky130_fd_pr__pnp_05v5_W3p40L3p40\n",
+            "R0 VSS.n12 VSS 1.5\n", "C0 E8.t3 VSS 1f\n", ".ends\n"]
+    out = pex.from_magic(text)
+    assert out[0].split() == [".subckt", "core", "VDD", "VSS", "EA"]
+    assert out[1].split()[1:4] == ["E8__t3", "VSS__n12", "EA"]
+    assert out[2].split()[1:3] == ["VSS__n12", "VSS"]
+
+
+def test_a_collector_on_no_wire_lands_on_the_ground_port():
+    text = """.subckt core E VSS
+X0 VSS__t9 VSS__t1 E sky130_fd_pr__pnp_05v5_W3p40L3p40
+X1 VSS__t2 VSS__t1 E sky130_fd_pr__pnp_05v5_W3p40L3p40
+R0 VSS__t1 VSS 2
+R1 VSS__t2 VSS 3
+.ends
+"""
+    out, _ = pex.reduce(text.splitlines(keepends=True))
+    devices = [ln.split() for ln in out if ln.startswith("X")]
+    assert devices[0][1] == "VSS" and devices[1][1] == "VSS__t2"
+
+
+def test_a_collector_on_no_wire_without_a_ground_port_fails():
+    text = ".subckt core E\nX0 VSS__t9 VSS__t1 E sky130_fd_pr__pnp_05v5_W3p40L3p40\nR0 VSS__t1 VSS 2\n.ends\n"
+    with pytest.raises(SystemExit):
+        pex.reduce(text.splitlines(keepends=True))
 
 
 def test_the_pruned_core_keeps_every_tap_and_string(solved):
