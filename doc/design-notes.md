@@ -489,12 +489,19 @@ holds the pruned netlist to Magic's on every tap, step, R2 and R3, and the block
     diffusion, 64/59 (Magic's pwell) drawn round each base, the tie strip under the block
     removed, the block 1 um to the right, the pnp row moved to the bottom of the core, E8
     narrow. Magic's pnp device takes "pwell,space/w" beside the base as its collector;
-    which tile it lands on seems to follow Magic's own ordering, not the layout's. Not
-    solved: `make gds` tries the extraction three times (the interleaved array then fails
-    about 1 time in 125), and the serpentine array is `layout/core.py --strings`, not the
-    default. Its figures below come from Magic's own RC output of it (rc/flat.spice, which
-    signoff writes before it refuses), named with the C extraction's nets (the two lost
-    collectors put on VSS): a scratch path, not a sign-off.
+    which tile it lands on seems to follow Magic's own ordering, not the layout's: a flat
+    copy of the GDS with p+ tap filling the gaps between the cells, with the row's tie
+    removed, or with 64/59 round each cell up to its nwell, gave the same two nodes in
+    Magic's own run of the same script (scratch, outside signoff). Fixed the other way:
+    the project extracts the core itself (`layout/extract.tcl`: Magic's RC extraction of
+    the flattened GDS, its ports in the schematic's order and a label on each net's strap,
+    written by `layout/core.py`, so the nets carry the schematic's names), and
+    `layout/pex.py` lands a pnp collector that has no resistor on VSS's port: the collector
+    is the substrate, which Magic's resistance network does not hold. signoff checks the
+    result against the schematic (`signoff run signoff/core.toml --only lvs,pex`: pass; the
+    same netlist with one collector left on its own node: "not an extraction of this
+    cell"). The serpentine array is then the only one drawn, and Magic's RC netlist of it
+    holds 68,005 resistors and 12,190 capacitors (1,356 and 1,605 after pruning).
 61. **Pruning.** Magic's netlist of the interleaved core: 141,395 resistors, 15,895
     capacitors, 4,092 nodes; 140,094 of the resistors a dense mesh on VSS (signoff has
     already eliminated the sub-nodes with no capacitance). `layout/pex.py` keeps the device
@@ -527,7 +534,7 @@ holds the pruned netlist to Magic's on every tap, step, R2 and R3, and the block
     not depend on where the capacitors land). Metal (`layout/metal.py`): up to 19.3 % of a
     unit inside R1(k) (at EB), one tap step up to +39.2 % (code 49), R2 87.6 % and R3
     73.7 % of a unit (1.07 % and 1.12 %), R3/R2 +0.041 %.
-63. **The serpentine array** (`layout/core.py --strings`): each string in segments of
+63. **The serpentine array** (`layout/core.py`): each string in segments of
     adjacent units joined head to head by met1 jumpers over the heads' contact grids; R1's
     sections in order in the two middle rows (fixed part's branches and sections 0-3, then
     sections 4-7 and the fixed part's string right to left, so 3 and 4 meet across one
@@ -557,11 +564,10 @@ holds the pruned netlist to Magic's on every tap, step, R2 and R3, and the block
     relative change by the metal moves that VREF step by the same fraction and 4 % takes the
     largest nominal step (1.826 mV) to the 1.9 mV design target. The interleaved array
     fails it (39.2 %), the serpentine array meets it (2.10 %).
-65. **Planted fault** `tests/faults/section_out_of_order.patch` (on `--strings`): section 3
+65. **Planted fault** `tests/faults/section_out_of_order.patch`: section 3
     drawn first, left of section 0, so taps 41 and 32 join by long straps carrying I_P:
     r1_step_metal_pct 8.34 % at code 32 (clean: 2.10 % at code 56). Caught by hand on a
     patched copy in /tmp (its netlist by the scratch path of 60): `blk_core` at tt, row
     tap_step_metal "missed: 8.33734 % (at most 4)", its largest step 1.850 mV; the clean
-    array "met: 2.10003 %", steps 1.708-1.827 mV, box 22.4 ppm/C. No `[[fault]]` entry
-    yet: its build would need the serpentine array as the default and Magic's RC extraction
-    to accept it (60).
+    array "met: 2.10003 %", steps 1.708-1.827 mV, box 22.4 ppm/C. With the extraction of 60
+    it is the configuration's fault `section_out_of_order` (build `make gds`).
