@@ -567,7 +567,8 @@ holds the pruned netlist to Magic's on every tap, step, R2 and R3, and the block
 65. **Planted fault** `tests/faults/section_out_of_order.patch`: section 3
     drawn first, left of section 0, so taps 41 and 32 join by long straps carrying I_P:
     r1_step_metal_pct 8.34 % at code 32 (clean: 2.10 % at code 56). Caught by hand on a
-    patched copy in /tmp (its netlist by the scratch path of 60): `blk_core` at tt, row
+    patched copy in /tmp (its netlist by the scratch path of 60, then again by `make gds` of
+    60 on a patched clone: 8.3373 %, the same): `blk_core` at tt, row
     tap_step_metal "missed: 8.33734 % (at most 4)", its largest step 1.850 mV; the clean
     array "met: 2.10003 %", steps 1.708-1.827 mV, box 22.4 ppm/C. With the extraction of 60
     it is the configuration's fault `section_out_of_order` (build `make gds`).
