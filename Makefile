@@ -1,5 +1,5 @@
 # micvref: make tables | sim | trim | ladder | mc | layout | layout-png | model | datasheet | test
-# Tools the project needs on the machine: ngspice, signoff (the sign-off command), python3;
+# Tools the project needs on the machine: ngspice, magic, signoff (the sign-off command), python3;
 # the kit under $PDK_ROOT (sky130A). Python packages come from requirements.txt on first use.
 
 PYTHON  ?= python3
