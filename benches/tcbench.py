@@ -6,6 +6,7 @@ code; that code is then held from -40 to 125 C in 5 C steps, and at 27 C. Prints
 
     vref_box_ppm    (max - min of VREF) / (VREF(27 C) x 165 C), in ppm/C
     iref_drift_ppm  the same for IREF into its 0.7 V termination
+    residual_pct    largest |VREF - 1.000 V| over the sweep, in percent of 1.000 V
 
 and the reading, the code and the temperature of VREF's maximum. It simulates through
 $SIGNOFF_HEADER (models, corner) and $SIGNOFF_NETLIST (the core, as signoff gives it: the
@@ -156,6 +157,10 @@ def box_ppm(temp: np.ndarray, value: np.ndarray, t_ref: float = T_TRIM) -> float
     return float((value.max() - value.min()) / (at_ref * (temp.max() - temp.min())) * 1e6)
 
 
+def residual_pct(vref: np.ndarray) -> float:
+    return float(np.max(np.abs(vref - trim.TARGET_V)) / trim.TARGET_V * 100)
+
+
 def run() -> dict:
     folder = Path(env("SIGNOFF_DIR"))
     ladder = trim.read_ladder()
@@ -178,6 +183,7 @@ def run() -> dict:
     return {
         "vref_box_ppm": box_ppm(temp, vref),
         "iref_drift_ppm": box_ppm(temp, iref),
+        "residual_pct": residual_pct(vref),
         "reading_mv": reading * 1e3,
         "trim_code": code,
         "vref_trimmed_27_mv": float(np.interp(T_TRIM, temp, vref)) * 1e3,
