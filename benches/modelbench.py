@@ -80,24 +80,6 @@ def circuit_deck(code: int, temps: list[float], nodesets: list[str] = (), settle
     return "\n".join(lines) + "\n"
 
 
-def rows(log: str, tag: str, width: int, points: int, may_fail: bool = False) -> np.ndarray:
-    """The 'tag T v1 .. vwidth' lines of a log as a table; a short point (a failed op
-    leaves some values out, others NaN) is NaN when may_fail, and an error otherwise."""
-    found = [line.split()[1:] for line in log.splitlines() if line.startswith(tag + " ")]
-    if may_fail:
-        found = [r[:1] + ["nan"] * width if len(r) < width + 1 else r for r in found]
-    try:
-        table = np.array(found, dtype=float)
-    except ValueError:
-        raise BenchError(f"an unreadable '{tag}' line") from None
-    if table.shape != (points, width + 1):
-        raise BenchError(f"expected {points} '{tag}' lines of {width + 1} values, found "
-                         f"{table.shape}")
-    if not may_fail and not np.isfinite(table).all():
-        raise BenchError(f"a '{tag}' value is not a number")
-    return table
-
-
 def whole_circuit(folder: Path) -> dict:
     """Reading, pick and the sweep at the picked code, as the tc bench does them, with each
     temperature's operating point as arrays named as CIRCUIT."""
@@ -112,12 +94,14 @@ def whole_circuit(folder: Path) -> dict:
     width = len(CIRCUIT)
     sweep = tcbench.simulate(folder, "mb_sweep", circuit_deck(code, temps, nodesets),
                              len(temps), op_may_fail=True)
-    ops = rows((folder / "mb_sweep.log").read_text(), "mbp", width, len(temps), may_fail=True)
+    log = (folder / "mb_sweep.log").read_text()
+    ops = tcbench.tagged(log, "mbp", width, len(temps), may_fail=True)
     bad = tcbench.off_points(sweep) | np.isnan(ops).any(axis=1)
     redo = [t for t, b in zip(temps, bad) if b]
+    by_transient = tcbench.transient_points(log, bad)
     if redo:
         settled = tcbench.simulate(folder, "mb_settle", circuit_deck(code, redo, settle=True), len(redo))
-        ops_settled = rows((folder / "mb_settle.log").read_text(), "mbp", width, len(redo))
+        ops_settled = tcbench.tagged((folder / "mb_settle.log").read_text(), "mbp", width, len(redo))
         for row, op in zip(settled, ops_settled):
             sweep[temps.index(row[0])] = row
             ops[temps.index(op[0])] = op
@@ -129,7 +113,7 @@ def whole_circuit(folder: Path) -> dict:
         op[f"i_mp{k}"] = source_current(op[f"i_mp{k}"])
     if not np.allclose(op["i_mp1"], op["i_core"], rtol=1e-3, atol=0):
         raise BenchError("the mirror's probe of MP1 disagrees with the core's ammeter")
-    return {"reading": reading, "code": code, "temps": temps, "points_by_transient": len(redo),
+    return {"reading": reading, "code": code, "temps": temps, "points_by_transient": by_transient,
             "nodesets": nodesets,
             "vref": sweep[:, 1], "iref": sweep[:, 2], "op": op}
 
@@ -337,7 +321,7 @@ def run_deck(folder: Path, name: str, text: str, points: int) -> np.ndarray:
     """A deck's 'mbb' table; a failed run, an error in its log or a missing line is an error."""
     log = tcbench.ngspice(folder, name, text)
     try:
-        table = rows(log, "mbb", len(BLOCK_COLUMNS), points)
+        table = tcbench.tagged(log, "mbb", len(BLOCK_COLUMNS), points)
     except BenchError as exc:
         raise BenchError(f"{name}: {exc}") from None
     return table[np.argsort(table[:, 0], kind="stable")]

@@ -18,12 +18,14 @@ hide at most 3 uV of its peak between two 5 C points: under 0.02 ppm/C of the bo
 
 The reading takes the configuration's operating point (a transient from power-up). Each
 temperature of the sweep is its own op (option temp, op) by Newton from nodesets of the
-checked reading, then gmin stepping; a point whose op fails or is not on is taken instead
-from the end of a 400 us transient, and the bench prints how many (points_by_transient).
+checked reading, then gmin stepping, then ngspice's 2 ns transient op; a point whose op
+fails or is not on is taken instead from the end of a 400 us transient. points_by_transient
+counts the points that either transient gave.
 """
 
 from __future__ import annotations
 
+import math
 import os
 import re
 import subprocess
@@ -40,6 +42,7 @@ OTHER_CELLS = ["op1", "op2", "mirror", "starter"]
 T_LO, T_HI, T_TRIM, T_STEP = -40, 125, 27, 5
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"no such vector|not available", re.I | re.M)
+FALLBACK = re.compile(r"Transient op started", re.I)
 
 
 class BenchError(RuntimeError):
@@ -96,12 +99,16 @@ def deck(code: int, temps: list[float], nodesets: list[str] = (), settle: bool =
 
 def ngspice(folder: Path, name: str, text: str, errors_pass: bool = False) -> str:
     """Run the deck as NAME.sp in the folder and keep its log as NAME.log; a failed run, or an
-    error in the log unless errors_pass, is an error."""
+    error in the log unless errors_pass, is an error. The log is ngspice's own (-o), where its
+    notes stand in order among the deck's lines (on a pipe its stdout is buffered apart from
+    its stderr); what it printed besides follows."""
     (folder / f"{name}.sp").write_text(text)
-    res = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                         text=True, timeout=3600)
-    log = res.stdout + res.stderr
-    (folder / f"{name}.log").write_text(log)
+    path = folder / f"{name}.log"
+    path.unlink(missing_ok=True)
+    res = subprocess.run(["ngspice", "-b", "-o", path.name, f"{name}.sp"], cwd=folder,
+                         capture_output=True, text=True, timeout=3600)
+    log = (path.read_text(errors="replace") if path.is_file() else "") + res.stdout + res.stderr
+    path.write_text(log)
     bad = None if errors_pass else ERROR.search(log)
     if res.returncode != 0 or bad:
         why = bad.group(0).strip() if bad else f"exit code {res.returncode}"
@@ -109,21 +116,53 @@ def ngspice(folder: Path, name: str, text: str, errors_pass: bool = False) -> st
     return log
 
 
+def tagged(log: str, tag: str, width: int, points: int, may_fail: bool = False) -> np.ndarray:
+    """The log's 'tag T v1 .. vwidth' lines, in order, as a table. A failed op prints its
+    temperature with some values missing or NaN: with may_fail such a point comes back all
+    NaN (a point to redo), otherwise it is an error. A value that is not a number, a line with
+    more values than width, and a count of lines other than points are always errors."""
+    table = []
+    for line in log.splitlines():
+        if not line.startswith(tag + " "):
+            continue
+        try:
+            row = [float(f) for f in line.split()[1:]]
+        except ValueError:
+            raise BenchError(f"an unreadable '{tag}' line: {line.strip()!r}") from None
+        if not row or not math.isfinite(row[0]) or len(row) > width + 1:
+            raise BenchError(f"a '{tag}' line without its temperature, or with too many values: "
+                             f"{line.strip()!r}")
+        if len(row) < width + 1 or not all(math.isfinite(v) for v in row[1:]):
+            if not may_fail:
+                raise BenchError(f"a '{tag}' point printed only part of its values: {line.strip()!r}")
+            row = row[:1] + [math.nan] * width
+        table.append(row)
+    if len(table) != points:
+        raise BenchError(f"expected {points} '{tag}' lines of {width + 1} values, found {len(table)}")
+    return np.array(table, dtype=float).reshape(points, width + 1)
+
+
+def by_fallback(log: str, tag: str) -> np.ndarray:
+    """For each 'tag' line, whether ngspice's transient op gave its point (its note stands
+    between the point's line and the one before)."""
+    flags, seen = [], False
+    for line in log.splitlines():
+        if FALLBACK.search(line):
+            seen = True
+        elif line.startswith(tag + " "):
+            flags.append(seen)
+            seen = False
+    return np.array(flags, dtype=bool)
+
+
 def simulate(folder: Path, name: str, text: str, points: int, op_may_fail: bool = False) -> np.ndarray:
-    """The deck's 'tcp' lines as a table. With op_may_fail, a point whose op failed (its line
-    holds the temperature alone) comes back as NaN, and ngspice's errors of that op are let
-    pass; any other missing or unreadable line is an error."""
+    """The deck's 'tcp' lines as a table (tagged). With op_may_fail, a point whose op failed
+    comes back as NaN, and ngspice's errors of that op are let pass."""
     log = ngspice(folder, name, text, errors_pass=op_may_fail)
-    rows = [line.split()[1:] for line in log.splitlines() if line.startswith("tcp ")]
-    if op_may_fail:
-        rows = [row + ["nan"] * 6 if len(row) == 1 else row for row in rows]
     try:
-        table = np.array(rows, dtype=float)
-    except ValueError:
-        raise BenchError(f"{name}: an unreadable result line in {name}.log") from None
-    if table.shape != (points, 7):
-        raise BenchError(f"{name}: expected {points} points of 7 values, found {table.shape}")
-    return table
+        return tagged(log, "tcp", 6, points, may_fail=op_may_fail)
+    except BenchError as exc:
+        raise BenchError(f"{name}: {exc}; see {name}.log") from None
 
 
 def nodesets_from(path: Path) -> list[str]:
@@ -152,6 +191,15 @@ def check_on(table: np.ndarray, what: str) -> None:
                          f"{op2_in[k]:.3g} V, injection {inj[k]:.3g} A")
 
 
+def transient_points(log: str, redone) -> int:
+    """The sweep's points that a transient gave: ngspice's fallback, or the bench's redo."""
+    fell_back = by_fallback(log, "tcp")
+    redone = np.asarray(redone, dtype=bool)
+    if fell_back.shape != redone.shape:
+        raise BenchError(f"{fell_back.size} points in the log, {redone.size} in the sweep")
+    return int(np.count_nonzero(fell_back | redone))
+
+
 def box_ppm(temp: np.ndarray, value: np.ndarray, t_ref: float = T_TRIM) -> float:
     at_ref = np.interp(t_ref, temp, value)
     return float((value.max() - value.min()) / (at_ref * (temp.max() - temp.min())) * 1e6)
@@ -171,7 +219,9 @@ def run() -> dict:
     nodesets = nodesets_from(folder / "op.dat")
     temps = sorted(set(np.arange(T_LO, T_HI + 1, T_STEP).tolist()) | {T_TRIM})
     sweep = simulate(folder, "tc_sweep", deck(code, temps, nodesets), len(temps), op_may_fail=True)
-    redo = [t for t, bad in zip(temps, off_points(sweep)) if bad]
+    bad = off_points(sweep)
+    redo = [t for t, b in zip(temps, bad) if b]
+    transient = transient_points((folder / "tc_sweep.log").read_text(), bad)
     if redo:
         settled = simulate(folder, "tc_settle", deck(code, redo, settle=True), len(redo))
         for row in settled:
@@ -190,7 +240,7 @@ def run() -> dict:
         "vref_max_temp_c": float(temp[np.argmax(vref)]),
         "vref_min_mv": float(vref.min()) * 1e3,
         "vref_max_mv": float(vref.max()) * 1e3,
-        "points_by_transient": len(redo),
+        "points_by_transient": transient,
     }
 
 

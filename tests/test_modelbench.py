@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from benches import modelbench as mb
+from benches import tcbench
 from benches.tcbench import BenchError
 
 HEADER = """* tt
@@ -29,32 +30,32 @@ def signoff_env(monkeypatch, tmp_path):
 # ---- parsing
 def test_rows_reads_tagged_lines_in_order():
     log = "noise\nmbb -40 1 2.5E-06\nother 3\nmbb 27 -3 4\n"
-    table = mb.rows(log, "mbb", 2, 2)
+    table = tcbench.tagged(log, "mbb", 2, 2)
     assert table.tolist() == [[-40, 1, 2.5e-6], [27, -3, 4]]
 
 
 def test_rows_marks_a_failed_op_only_when_allowed():
     log = "mbp -40 1 2\nmbp 27\n"
-    table = mb.rows(log, "mbp", 2, 2, may_fail=True)
+    table = tcbench.tagged(log, "mbp", 2, 2, may_fail=True)
     assert np.isnan(table[1, 1:]).all() and table[1, 0] == 27
     with pytest.raises(BenchError):
-        mb.rows(log, "mbp", 2, 2)
+        tcbench.tagged(log, "mbp", 2, 2)
 
 
 def test_rows_marks_a_failed_op_with_some_values_left_as_nan():
     # a failed op at ss_cold printed "mbp -35" and NAN for the differences only
     log = "mbp -40 1 2 3\nmbp -35 NAN NAN\n"
-    table = mb.rows(log, "mbp", 3, 2, may_fail=True)
+    table = tcbench.tagged(log, "mbp", 3, 2, may_fail=True)
     assert np.isnan(table[1, 1:]).all() and table[1, 0] == -35
     with pytest.raises(BenchError):
-        mb.rows(log, "mbp", 3, 2)
+        tcbench.tagged(log, "mbp", 3, 2)
 
 
 @pytest.mark.parametrize("log", ["mbb 27 1 x\n", "mbb 27 1\n", "mbb 27 1 2 3\n", "",
                                  "mbb 27 1 2\nmbb 30 1 2\n", "mbb 27 nan 2\n"])
 def test_rows_refuses_garbled_missing_or_extra_values(log):
     with pytest.raises(BenchError):
-        mb.rows(log, "mbb", 2, 1)
+        tcbench.tagged(log, "mbb", 2, 1)
 
 
 def test_mismatch_header_switches_mismatch_on_with_the_seed():
