@@ -3,13 +3,16 @@ circuit's operating point at each temperature (run by the bench `model`).
 
 The five block benches share one deck; its held sources are tables on the temperature, so
 one op at 27 C and two dc temperature sweeps from it cover the tc bench's temperatures (one
-op a temperature under signoff's transient fallback took over 10 minutes).
+op a temperature under signoff's transient fallback took over 10 minutes). Each mismatch seed
+runs that deck at 27 C, and a small one of mirror and pnp copies at every temperature: their
+errors change shape with temperature, and the model takes them as curves.
 """
 
 from __future__ import annotations
 
 import importlib.util
 import json
+import math
 import re
 import subprocess
 import sys
@@ -25,6 +28,15 @@ from micvref import model, trim
 SEEDS = list(range(1, 21))
 I_A = [1e-6, 2e-6, 4e-6]
 ARRAY = 8
+# copies of Q1, of the array and of the mirror in each seed's over-T deck, for more parts
+PNP_GROUPS = 12
+MIRROR_COPIES = 4
+# inputs whose seeds' errors become the model's curves over temperature
+FOLLOW_T = ("vbe1_v", "vbe8_v", "r_rel", "m4_rel", "m5_rel", "m6_rel", "m7_rel")
+# the seeds' block benches: their op at 27 C (the offsets, drawn flat)
+SEED_TEMPS = [27.0]
+# the principal components kept: all but this share of the seeds' squared error
+UNEXPLAINED = 1e-3
 STRING = 8
 I_STRING = 2e-6
 # G1B - G1A = FEEDBACK (GP's target - GP): GP then sits e1 / FEEDBACK off its target, which
@@ -193,6 +205,19 @@ def pnp_bench() -> list[str]:
     return lines
 
 
+def pnp_copies(op: dict, temps: list[float]) -> list[str]:
+    """Copies of Q1 at I(MP1) and of the array of eight at I(MP2), the core's own currents
+    at each temperature (emitter currents, so held as negative currents out of the node)."""
+    lines = ["* ---- pnp copies: Q1 and the array of eight at the core's currents"]
+    i1 = [-value_at(op, "i_mp1", k) for k in range(len(temps))]
+    i2 = [-value_at(op, "i_mp2", k) for k in range(len(temps))]
+    for g in range(PNP_GROUPS):
+        lines += [f"xqu{g} 0 0 qu{g} {PNP}", held_source(f"bqu{g}", f"qu{g}", "i", temps, i1)]
+        lines += [f"xqa{g}_{u} 0 0 qa{g} {PNP}" for u in range(ARRAY)]
+        lines += [held_source(f"bqa{g}", f"qa{g}", "i", temps, i2)]
+    return lines
+
+
 def unit_bench() -> list[str]:
     lines = ["* ---- unit: a string of separate units from a current source"]
     nodes = [f"ru{u}" for u in range(STRING)] + ["0"]
@@ -297,6 +322,15 @@ def block_deck(header: str, op: dict, temps: list[float], code: int, nodesets: l
     # back to fails, and so does the run
     lines += [".control", "set num_threads=1", f"option reltol={RELTOL:g}", "optran 1 1 1 1n 2n 0",
               "save all " + " ".join(probes)]
+    lines += sweeps(temps, BLOCK_EXPR, "mbb")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sweeps(temps: list[float], exprs: list[str], tag: str) -> list[str]:
+    """Control lines: an op at 27 C, dc sweeps of the temperature away from it, and a
+    'tag T values' line for each point."""
+    lines = []
     for start, step, count in segments(temps, tcbench.T_TRIM):
         if count == 1:
             lines += [f"option temp={start:g}", "op"]
@@ -304,24 +338,72 @@ def block_deck(header: str, op: dict, temps: list[float], code: int, nodesets: l
             # each sweep starts from an op at 27 C, not from where the last one ended
             lines += [f"option temp={tcbench.T_TRIM:g}", "op",
                       f"dc temp {start:g} {start + step * (count - 1):g} {step:g}"]
-        lines += [f"let mbb_{c} = {e}" for c, e in enumerate(BLOCK_EXPR)]
-        echo = " ".join(f"$&mbx_{c}" for c in range(len(BLOCK_EXPR)))
+        lines += [f"let mbb_{c} = {e}" for c, e in enumerate(exprs)]
+        echo = " ".join(f"$&mbx_{c}" for c in range(len(exprs)))
         if count == 1:
-            lines += [f"let mbx_{c} = mbb_{c}" for c in range(len(BLOCK_EXPR))]
-            lines += [f'echo "mbb {start:g} {echo}"']
+            lines += [f"let mbx_{c} = mbb_{c}" for c in range(len(exprs))]
+            lines += [f'echo "{tag} {start:g} {echo}"']
             continue
         lines += ["let mbk = 0", "while mbk < length(mbb_0)", f"  let mbt = {start:g} + {step:g} * mbk"]
-        lines += [f"  let mbx_{c} = mbb_{c}[mbk]" for c in range(len(BLOCK_EXPR))]
-        lines += [f'  echo "mbb $&mbt {echo}"', "  let mbk = mbk + 1", "end"]
-    lines += [".endc", ".end"]
+        lines += [f"  let mbx_{c} = mbb_{c}[mbk]" for c in range(len(exprs))]
+        lines += [f'  echo "{tag} $&mbt {echo}"', "  let mbk = mbk + 1", "end"]
+    return lines
+
+
+OVER_T_COLUMNS = ([f"d{c}_{r}" for c in range(MIRROR_COPIES) for r in RATIOS]
+                  + [f"vq1_{g}" for g in range(PNP_GROUPS)] + [f"vq8_{g}" for g in range(PNP_GROUPS)])
+
+
+def mirror_copy(c: int) -> tuple[list[str], list[tuple], str]:
+    """The mirror bench as copy c (its own instance and nets), and its probe."""
+    lines, sources = mirror_bench()
+    lines = [line.replace("xmi ", f"xmi{c} ").replace("mi_", f"mi{c}_") for line in lines]
+    sources = [(name.replace("bmi_", f"bmi{c}_"), node.replace("mi_", f"mi{c}_"), key, kind)
+               for name, node, key, kind in sources]
+    return lines, sources, MIRROR_PROBE.replace("xmi.", f"xmi{c}.")
+
+
+def over_t_deck(header: str, op: dict, temps: list[float], nodesets: list[str]) -> str:
+    """Copies of the mirror bench and of the pnps, whose errors follow temperature, at each of
+    the sweep's temperatures as the block benches run them; prints 'mbt T OVER_T_COLUMNS'."""
+    lines = [f"* micvref model bench: mirror and pnp copies, {min(temps):g}..{max(temps):g} C",
+             f'.include "{header}"', f'.include "{ROOT / "blocks" / "mirror.spice"}"',
+             "vdd VDD 0 {vdd}"]
+    exprs, probes = [], []
+    mirror_sets = [n for n in bench_nodesets(nodesets) if n.startswith("v(xmi.")]
+    for c in range(MIRROR_COPIES):
+        text, sources, probe = mirror_copy(c)
+        lines += text
+        for name, node, key, kind in sources:
+            lines += [held_source(name, node, kind, temps, [value_at(op, key, k) for k in range(len(temps))])]
+        lines += [f".nodeset {n.replace('v(xmi.', f'v(xmi{c}.')}" for n in mirror_sets]
+        exprs += [f"{probe.format(k=a)} / {probe.format(k=b)} - {n:g}" for a, b, n in RATIOS.values()]
+        probes += [probe.format(k=k) for k in range(1, 8)]
+    lines += pnp_copies(op, temps)
+    exprs += [f"v(qu{g})" for g in range(PNP_GROUPS)] + [f"v(qa{g})" for g in range(PNP_GROUPS)]
+    lines += [".control", "set num_threads=1", f"option reltol={RELTOL:g}", "optran 1 1 1 1n 2n 0",
+              "save all " + " ".join(probes)]
+    lines += sweeps(temps, exprs, "mbt") + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_deck(folder: Path, name: str, text: str, points: int) -> np.ndarray:
-    """A deck's 'mbb' table; a failed run, an error in its log or a missing line is an error."""
+def over_t_figures(table: np.ndarray) -> dict:
+    """Each mirror copy's ratios and each pnp copy's Vbe from an over-T deck's table (rows:
+    temperatures; in the figures, rows are copies)."""
+    col = {c: table[:, k + 1] for k, c in enumerate(OVER_T_COLUMNS)}
+    return {**{f"{r}_t": np.array([n + col[f"d{c}_{r}"] for c in range(MIRROR_COPIES)])
+               for r, (_, _, n) in RATIOS.items()},
+            "vq1": np.array([col[f"vq1_{g}"] for g in range(PNP_GROUPS)]),
+            "vq8": np.array([col[f"vq8_{g}"] for g in range(PNP_GROUPS)])}
+
+
+def run_deck(folder: Path, name: str, text: str, points: int, tag: str = "mbb",
+             width: int = len(BLOCK_COLUMNS)) -> np.ndarray:
+    """A deck's table of 'tag' lines, by temperature; a failed run, an error in its log or a
+    missing line is an error."""
     log = tcbench.ngspice(folder, name, text)
     try:
-        table = tcbench.tagged(log, "mbb", len(BLOCK_COLUMNS), points)
+        table = tcbench.tagged(log, tag, width, points)
     except BenchError as exc:
         raise BenchError(f"{name}: {exc}") from None
     return table[np.argsort(table[:, 0], kind="stable")]
@@ -386,19 +468,81 @@ def pooled_sigma(groups) -> float:
     return float(np.sqrt((dev ** 2).sum() / (g.shape[0] * (g.shape[1] - 1))))
 
 
-def sigmas(samples: list[dict]) -> dict:
-    """The model's sigma block from the block figures of each seed (one point each)."""
-    one = lambda key: np.array([s[key][0] for s in samples])
+def sigmas(samples: list[dict], k: int = 0) -> dict:
+    """The model's sigma block from the block figures of each seed, at point k (27 C)."""
+    one = lambda key: np.array([s[key][k] for s in samples])
     rel = lambda key: sample_sigma(one(key)) / abs(float(np.mean(one(key))))
-    units = np.array([s["unit_ohm_each"][:, 0] for s in samples]).T
-    vbe = np.array([[s["vbe_unit"][j][0] for s in samples] for j in range(len(I_A))])
+    units = np.array([s["unit_ohm_each"][:, k] for s in samples]).T
     out = {"op1_vos_v": sample_sigma(one("e1")), "op2_vos_v": sample_sigma(one("e2")),
-           "unit_rel": pooled_sigma(units / units.mean(axis=1, keepdims=True)),
-           "vbe_unit_v": pooled_sigma(vbe)}
-    out.update({f"{k}_rel": rel(k) for k in ("r_mirror", "m4", "m5", "m6", "m7")})
+           "unit_rel": pooled_sigma(units / units.mean(axis=1, keepdims=True))}
+    out.update({f"{r}_rel": rel(r) for r in ("r_mirror", "m4", "m5", "m6", "m7")})
     if not all(v > 0 for v in out.values()):
         raise BenchError(f"a sigma is zero: the mismatch did not take ({out})")
     return out
+
+
+# what the seeds' block benches give the errors (errors_over_t), and the inputs that the
+# over-T deck measures at every temperature
+SEEDED = ("e1", "e2", "r_mirror", "m4", "m5", "m6", "m7", "unit_ohm_each")
+OVER_T_INPUTS = ("vbe1_v", "vbe8_v", "r_rel", "m4_rel", "m5_rel", "m6_rel", "m7_rel")
+
+
+def on_grid(dev, name: str, temps: list[float]) -> np.ndarray:
+    """An input's errors on the sweep's temperatures: the over-T deck's are measured there; a
+    block bench's at SEED_TEMPS, linear between them, which must span the sweep."""
+    dev = np.asarray(dev, dtype=float)
+    if name in OVER_T_INPUTS:
+        return dev
+    if len(SEED_TEMPS) < 2 or SEED_TEMPS[0] > temps[0] or SEED_TEMPS[-1] < temps[-1]:
+        raise BenchError(f"{name} follows temperature, but the seeds' block benches run only at "
+                         f"{SEED_TEMPS} C")
+    return np.array([np.interp(temps, SEED_TEMPS, row) for row in dev])
+
+
+def errors_over_t(samples: list[dict], nominal: dict) -> dict:
+    """Each seed's error against the nominal deck at each temperature it ran, as the model's
+    inputs (rows: parts, columns: temperatures): offsets and Vbe in V, ratios relative;
+    the offsets from the block benches, the copies and Vbe from the over-T deck, whose pnp
+    copies give PNP_GROUPS parts a seed."""
+    copies = lambda key: np.concatenate([s[key] / nominal[key] - 1 for s in samples])
+    out = {"e1_v": np.array([s["e1"] - nominal["e1"] for s in samples]),
+           "e2_v": np.array([s["e2"] - nominal["e2"] for s in samples]),
+           "r_rel": copies("r_mirror_t"), "m4_rel": copies("m4_t"), "m5_rel": copies("m5_t"),
+           "m6_rel": copies("m6_t"), "m7_rel": copies("m7_t"),
+           "vbe1_v": np.concatenate([s["vq1"] - nominal["vq1"] for s in samples]),
+           "vbe8_v": np.concatenate([s["vq8"] - nominal["vq8"] for s in samples])}
+    units = np.concatenate([s["unit_ohm_each"] / nominal["unit_ohm_each"] - 1 for s in samples])
+    out["unit_rel"] = units
+    for name, dev in out.items():
+        if not np.isfinite(dev).all() or not np.any(dev != 0):
+            raise BenchError(f"{name}: the mismatch did not take, or a point is missing")
+    return out
+
+
+def components(dev, unexplained: float = UNEXPLAINED) -> tuple[np.ndarray, float]:
+    """The principal components of parts' error curves about the nominal (rows: parts),
+    each scaled to 1 sigma, the fewest that leave at most `unexplained` of the squared
+    error; signed so that each is largest positive. Also the share they leave."""
+    d = np.asarray(dev, dtype=float)
+    if d.ndim != 2 or d.shape[0] < 2 or not np.isfinite(d).all():
+        raise BenchError("components need two or more finite curves")
+    _, sv, vt = np.linalg.svd(d, full_matrices=False)
+    power = sv ** 2
+    if not power.sum() > 0:
+        raise BenchError("components of curves that are all zero")
+    left = 1 - np.cumsum(power) / power.sum()
+    keep = int(np.argmax(left <= unexplained)) + 1
+    if keep > model.MAX_COMPONENTS:
+        raise BenchError(f"{keep} components needed, more than the model takes "
+                         f"({model.MAX_COMPONENTS})")
+    comps = sv[:keep, None] * vt[:keep] / math.sqrt(d.shape[0])
+    comps *= np.sign(comps[np.arange(keep), np.argmax(np.abs(comps), axis=1)])[:, None]
+    return comps, float(max(left[keep - 1], 0.0))
+
+
+def rms(dev, axis=0) -> np.ndarray:
+    """Root mean square about the nominal (the model's sigma of draws about its nominal)."""
+    return np.sqrt(np.mean(np.asarray(dev, dtype=float) ** 2, axis=axis))
 
 
 def core_gen():
@@ -423,16 +567,26 @@ def run(folder: Path) -> tuple[dict, dict]:
     fig = block_figures(table)
     check_balance(fig, op)
 
-    k27 = temps.index(tcbench.T_TRIM)
-    op27 = {key: np.asarray(v)[[k27]] for key, v in op.items()}
+    at = [temps.index(t) for t in SEED_TEMPS]
+    op_seed = {key: np.asarray(v)[at] for key, v in op.items()}
+    nominal = {key: np.asarray(fig[key])[..., at] for key in SEEDED}
+    over_t = lambda path, name: over_t_figures(run_deck(
+        folder, name, over_t_deck(str(path), op, temps, nodesets), len(temps), "mbt", len(OVER_T_COLUMNS)))
+    nominal.update(over_t(header_path, "mb_over_t"))
     samples = []
     for seed in SEEDS:
         path = folder / f"mb_header_seed{seed}.spice"
         path.write_text(with_mismatch(header, seed))
-        deck = block_deck(str(path), op27, [tcbench.T_TRIM], code, nodesets)
-        sample = block_figures(run_deck(folder, f"mb_seed{seed}", deck, 1))
-        check_balance(sample, op27)
+        deck = block_deck(str(path), op_seed, SEED_TEMPS, code, nodesets)
+        seeded = run_deck(folder, f"mb_seed{seed}", deck, len(SEED_TEMPS))
+        sample = block_figures(seeded)
+        check_balance(sample, op_seed)
+        sample.update(over_t(path, f"mb_over_t_seed{seed}"))
         samples.append(sample)
+    dev = errors_over_t(samples, nominal)
+    curves, unexplained = {}, {}
+    for name in FOLLOW_T:
+        curves[name], unexplained[name] = components(on_grid(dev[name], name, temps))
 
     gen = core_gen()
     params = {
@@ -446,20 +600,64 @@ def run(folder: Path) -> tuple[dict, dict]:
                 "vbe_array_v": [v.tolist() for v in fig["vbe_array"]]},
         "op1_vos_v": fig["e1"].tolist(), "op2_vos_v": fig["e2"].tolist(),
         **{k: fig[k].tolist() for k in RATIOS},
-        "sigma": {"seeds": SEEDS, **sigmas(samples)},
+        "sigma": {"seeds": SEEDS, **sigmas(samples, SEED_TEMPS.index(tcbench.T_TRIM))},
+        "curves": {name: comps.tolist() for name, comps in curves.items()},
         "transistors": {"reading_v": circ["reading"], "code": code,
                         "vref_v": circ["vref"].tolist(), "iref_a": circ["iref"].tolist()},
     }
     (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
     check = {"e1": op["e1_loop"], "e2": op["e2_loop"],
              "r_mirror": mirror_ratios({k: op[f"i_mp{k}"] for k in range(1, 8)})["r_mirror"],
-             "points_by_transient": circ["points_by_transient"]}
+             "points_by_transient": circ["points_by_transient"],
+             "errors": dev, "unexplained": unexplained, "seed_temps": SEED_TEMPS}
     return params, check
 
 
 def measure(folder: Path) -> dict:
     """The model's parameters at this corner (also written to folder/model_params.json)."""
     return run(folder)[0]
+
+
+# where the seeds' errors are printed: the ends and the trim
+ENDS = {"m40": -40.0, "27": 27.0, "125": 125.0}
+
+
+def at_ends_figures(p: dict, check: dict) -> dict:
+    """The seeds' errors at -40, 27 and 125 C (sigma about the nominal) and their drift from
+    27 C where they were measured there; what is left of dVbe's after its PTAT part (its
+    27 C error scaled by T/T0); and the model's dVbe sigma at the same points."""
+    temps = p["temps_c"]
+    dev = check["errors"]
+    t_k = np.asarray(temps) + model.KELVIN
+    t0 = model.T_TRIM_C + model.KELVIN
+    k = {tag: temps.index(t) for tag, t in ENDS.items()}
+    dvbe = dev["vbe1_v"] - dev["vbe8_v"]
+    model_dvbe = np.hypot(model.curve_sigma(p, "vbe1_v", temps), model.curve_sigma(p, "vbe8_v", temps))
+    out = {}
+    for tag in ENDS:
+        out[f"sigma_q1_{tag}_uv"] = float(rms(dev["vbe1_v"][:, k[tag]])) * 1e6
+        out[f"sigma_q8_{tag}_uv"] = float(rms(dev["vbe8_v"][:, k[tag]])) * 1e6
+        out[f"sigma_dvbe_{tag}_uv"] = float(rms(dvbe[:, k[tag]])) * 1e6
+        out[f"model_sigma_dvbe_{tag}_uv"] = float(model_dvbe[k[tag]]) * 1e6
+    for tag in ("m40", "125"):
+        out[f"dvbe_not_ptat_{tag}_uv"] = float(rms(dvbe[:, k[tag]] - dvbe[:, k["27"]] * t_k[k[tag]] / t0)) * 1e6
+    seed_temps = list(check["seed_temps"])
+    for name, scale, unit in (("e1_v", 1e6, "uv"), ("e2_v", 1e6, "uv"), ("r_rel", 100, "pct"),
+                              ("m4_rel", 100, "pct"), ("m5_rel", 100, "pct"), ("m6_rel", 100, "pct"),
+                              ("m7_rel", 100, "pct"), ("unit_rel", 100, "pct")):
+        grid = temps if name in OVER_T_INPUTS else seed_temps
+        if not all(t in grid for t in ENDS.values()):
+            continue
+        short = name.rsplit("_", 1)[0]
+        d = dev[name]
+        j = {tag: grid.index(t) for tag, t in ENDS.items()}
+        for tag in ENDS:
+            out[f"sigma_{short}_{tag}_{unit}"] = float(rms(d[:, j[tag]])) * scale
+        for tag in ("m40", "125"):
+            out[f"drift_{short}_{tag}_{unit}"] = float(rms(d[:, j[tag]] - d[:, j["27"]])) * scale
+    out.update({f"components_{name}": len(p["curves"][name]) for name in p["curves"]})
+    out["unexplained_max"] = max(check["unexplained"].values())
+    return out
 
 
 def param_figures(p: dict, check: dict) -> dict:
@@ -480,11 +678,12 @@ def param_figures(p: dict, check: dict) -> dict:
         "vbe_unit_2u_27_mv": vbe[k] * 1e3,
         "dvbe_2u_27_mv": (vbe[k] - arr[k]) * 1e3,
         "sigma_e1_mv": s["op1_vos_v"] * 1e3, "sigma_e2_mv": s["op2_vos_v"] * 1e3,
-        "sigma_unit_pct": s["unit_rel"] * 100, "sigma_vbe_mv": s["vbe_unit_v"] * 1e3,
+        "sigma_unit_pct": s["unit_rel"] * 100,
         "sigma_r_mirror_pct": s["r_mirror_rel"] * 100, "sigma_m4_pct": s["m4_rel"] * 100,
         "sigma_m5_pct": s["m5_rel"] * 100, "sigma_m6_pct": s["m6_rel"] * 100,
         "sigma_m7_pct": s["m7_rel"] * 100,
         "points_by_transient": check["points_by_transient"],
+        **at_ends_figures(p, check),
     }
 
 

@@ -1,9 +1,14 @@
 """The error model of micvref: VREF(T) from the block benches' parameters, and the error
 budget after one trim at 27 C (architecture, Budgets).
 
-    I_P  = (dVbe + e1) / R1(k),    dVbe = Vbe_unit(I1) - Vbe_array(I2),  I1 = r I_P, I2 = I_P
-    I_N  = (Vbe1 + e2) / R2,       Vbe1 = Vbe_unit(I1)
+    I_P  = (dVbe + e1) / R1(k),    dVbe = Vbe1 - Vbe8
+    Vbe1 = Vbe_unit(I1) + d1(T),   Vbe8 = Vbe_array(I2) + d8(T),   I1 = r I_P, I2 = I_P
+    I_N  = (Vbe1 + e2) / R2
     VREF = R3 (m4 I_P + m5 I_N),   IREF = m6 I_P + m7 I_N
+
+A part's d1(T) and d8(T) are curves, sums of the principal components of the seeds' Vbe
+errors over temperature (model bench); so are the errors of any input the bench gives
+curves for. Each other input is one value over temperature, drawn from its 27 C sigma.
 
     python3 -m micvref.model --params build/.../model_params.json   # the budget table
 """
@@ -27,6 +32,7 @@ T_TRIM_C = 27.0
 DRAWS = 10000
 SEED = 27
 PERCENTILE = 99.73          # the two-sided 3-sigma point of a normal figure
+TC_LIMIT_PPM = 60.0         # the specification's headline, per part
 CODES = trim.CODES
 ARRAY_UNITS = 8
 
@@ -40,11 +46,18 @@ TERMS = {
 }
 INPUTS = tuple(name for names in TERMS.values() for name in names)
 LABELS = {"op1": "OP1 offset", "op2": "OP2 offset", "resistors": "resistor ratios",
-          "mirror": "mirror", "pnp": "pnp Is"}
+          "mirror": "mirror", "pnp": "pnp Vbe"}
+# inputs whose draws may follow temperature (params "curves"); the pnp's always do
+CURVED = ("e1_v", "e2_v", "r_rel", "m4_rel", "m5_rel", "m6_rel", "m7_rel", "vbe1_v", "vbe8_v")
+NEEDS_CURVES = ("vbe1_v", "vbe8_v")
+MAX_COMPONENTS = 4
 
 PER_TEMP = ("unit_ohm", "op1_vos_v", "op2_vos_v", "r_mirror", "m4", "m5", "m6", "m7")
-SIGMAS = ("op1_vos_v", "op2_vos_v", "unit_rel", "vbe_unit_v", "r_mirror_rel", "m4_rel",
+SIGMAS = ("op1_vos_v", "op2_vos_v", "unit_rel", "r_mirror_rel", "m4_rel",
           "m5_rel", "m6_rel", "m7_rel")
+# the inputs that are drawn from a 27 C sigma when the params give no curves for them
+FLAT = {"e1_v": "op1_vos_v", "e2_v": "op2_vos_v", "r_rel": "r_mirror_rel", "m4_rel": "m4_rel",
+        "m5_rel": "m5_rel", "m6_rel": "m6_rel", "m7_rel": "m7_rel"}
 
 
 class ModelError(ValueError):
@@ -123,6 +136,19 @@ def check(params: dict) -> dict:
     sigma = _key(params, "sigma")
     out["sigma"] = {name: _number(_key(sigma, name, "sigma"), f"sigma.{name}", nonnegative=True)
                     for name in SIGMAS}
+    curves = _key(params, "curves")
+    if not isinstance(curves, dict):
+        raise ModelError(f"curves: {type(curves).__name__} is not a dict")
+    unknown = set(curves) - set(CURVED)
+    if unknown:
+        raise ModelError(f"curves: no input named {sorted(unknown)}")
+    out["curves"] = {}
+    for name in NEEDS_CURVES + tuple(n for n in CURVED if n in curves and n not in NEEDS_CURVES):
+        comps = _key(curves, name, "curves")
+        if not isinstance(comps, (list, tuple, np.ndarray)) or not 1 <= len(comps) <= MAX_COMPONENTS:
+            raise ModelError(f"curves.{name}: needs 1 to {MAX_COMPONENTS} components")
+        out["curves"][name] = np.array([_series(c, nt, f"curves.{name}[{j}]")
+                                        for j, c in enumerate(comps)])
     tr = _key(params, "transistors")
     code = _key(tr, "code", "transistors")
     if isinstance(code, bool) or not isinstance(code, numbers.Integral) or not 0 <= code < CODES:
@@ -150,6 +176,9 @@ def conditions(p: dict, temps_c=None) -> dict:
     c.update({name: at(p[name]) for name in PER_TEMP})
     c["vbe_unit_v"] = np.array([at(row) for row in p["pnp"]["vbe_unit_v"]])
     c["vbe_array_v"] = np.array([at(row) for row in p["pnp"]["vbe_array_v"]])
+    # a curve on the bench's grid at temps_c: x[..., j] (1 - w) + x[..., j + 1] w
+    j = np.clip(np.searchsorted(p["temps_c"], temps_c, side="right") - 1, 0, len(p["temps_c"]) - 2)
+    c["grid"] = (len(p["temps_c"]), j, (temps_c - p["temps_c"][j]) / np.diff(p["temps_c"])[j])
     return c
 
 
@@ -166,11 +195,6 @@ def vbe_at(i_a: np.ndarray, table: np.ndarray, current: np.ndarray) -> np.ndarra
     col = np.arange(table.shape[1])
     v0, v1 = table[j, col], table[j + 1, col]
     return v0 + (v1 - v0) * (x - xs[j]) / (xs[j + 1] - xs[j])
-
-
-def pnp_shift(vbe_27_v, temp_k):
-    """A saturation-current spread moves Vbe by VT ln(Is'/Is): a drawn 27 C shift scales with T."""
-    return vbe_27_v * temp_k / (T_TRIM_C + KELVIN)
 
 
 def vbe1(c, i1, d1):
@@ -236,10 +260,16 @@ def iref(m6, m7, i_p, i_n):
 
 
 # ---- the circuit -------------------------------------------------------------------------
-def _column(x):
-    """An input: a scalar, or one value per draw (a column against the temperatures)."""
+def _column(c, x):
+    """An input at the temperatures of c: a scalar, one value per draw (held over T), or one
+    curve per draw on the bench's temperatures (rows: draws)."""
     x = np.asarray(x, dtype=float)
-    return x[:, None] if x.ndim == 1 else x
+    if x.ndim < 2:
+        return x[:, None] if x.ndim == 1 else x
+    n, j, w = c["grid"]
+    if x.ndim != 2 or x.shape[1] != n:
+        raise ModelError(f"a curve input of shape {x.shape}: expected (draws, {n})")
+    return x[:, j] * (1 - w) + x[:, j + 1] * w
 
 
 def no_errors() -> dict:
@@ -255,14 +285,14 @@ def operating_point(p: dict, c: dict, code, errors: dict | None = None) -> dict:
         if unknown:
             raise ModelError(f"unknown error inputs {sorted(unknown)}")
         e.update(errors)
-    e = {name: _column(value) for name, value in e.items()}
+    e = {name: _column(c, value) for name, value in e.items()}
     code = np.asarray(code)
     if code.ndim == 1:
         code = code[:, None]
     r = c["r_mirror"] * (1 + e["r_rel"])
     m4, m5 = c["m4"] * (1 + e["m4_rel"]), c["m5"] * (1 + e["m5_rel"])
     m6, m7 = c["m6"] * (1 + e["m6_rel"]), c["m7"] * (1 + e["m7_rel"])
-    d1, d8 = pnp_shift(e["vbe1_v"], c["temp_k"]), pnp_shift(e["vbe8_v"], c["temp_k"])
+    d1, d8 = e["vbe1_v"], e["vbe8_v"]
     e1, e2 = c["op1_vos_v"] + e["e1_v"], c["op2_vos_v"] + e["e2_v"]
     r1_ohm, r2_ohm, r3_ohm = r1(p, c, code, e["r1_rel"]), r2(p, c, e["r2_rel"]), r3(p, c, e["r3_rel"])
     i_p = i_ptat(c, r1_ohm, r, e1, d1, d8)
@@ -304,31 +334,54 @@ def largest(deviation) -> np.ndarray:
     return np.max(np.abs(deviation), axis=-1)
 
 
+def box_ppm(temps_c, vref) -> np.ndarray:
+    """(max - min of VREF over T) / (VREF(27 C) x the span of T), in ppm/C (last axis: T)."""
+    temps_c = np.asarray(temps_c, dtype=float)
+    vref = np.asarray(vref, dtype=float)
+    j = int(np.clip(np.searchsorted(temps_c, T_TRIM_C, side="right") - 1, 0, len(temps_c) - 2))
+    w = (T_TRIM_C - temps_c[j]) / (temps_c[j + 1] - temps_c[j])
+    at_trim = vref[..., j] * (1 - w) + vref[..., j + 1] * w
+    span = vref.max(axis=-1) - vref.min(axis=-1)
+    return span / (at_trim * (temps_c[-1] - temps_c[0])) * 1e6
+
+
+def percentile(values, q: float = PERCENTILE) -> float:
+    """The q-th percentile of the draws (numpy's linear rule); a non-finite draw is an error."""
+    v = np.asarray(values, dtype=float)
+    if v.size == 0 or not np.isfinite(v).all():
+        raise ModelError("a percentile needs finite draws")
+    return float(np.percentile(v, q))
+
+
 # ---- the figures -------------------------------------------------------------------------
+def curve_draws(components: np.ndarray, z: np.ndarray) -> np.ndarray:
+    """Curves over the bench's temperatures, one a draw: the components (rows, 1 sigma each)
+    weighted by standard normal z (draws x components)."""
+    return z @ components
+
+
 def draw(p: dict, n: int = DRAWS, seed: int = SEED) -> dict:
-    """Every named input drawn from its sigma. A resistor of n units has a relative sigma of
+    """Every named input drawn. An input with curves is a curve a draw; any other is one value
+    held over temperature, from its 27 C sigma. A resistor of n units has a relative sigma of
     the unit's over sqrt(n); R1's count is taken as its value at code 32 in units (its shunted
     sections hold more units than that, so this errs high); R1, R2 and R3 are drawn apart,
-    so R3/R1 and R3/R2 are correlated through R3. The array of eight is the mean of eight
-    unit draws."""
+    so R3/R1 and R3/R2 are correlated through R3."""
     s = p["sigma"]
     rng = np.random.default_rng(seed)
     z = lambda: rng.standard_normal(n)
     unit_rel = s["unit_rel"]
-    return {
-        "e1_v": s["op1_vos_v"] * z(),
-        "e2_v": s["op2_vos_v"] * z(),
+    out = {
         "r1_rel": unit_rel / math.sqrt(p["r1_units"][trim.DEFAULT_CODE]) * z(),
         "r2_rel": unit_rel / math.sqrt(p["r2_units"]) * z(),
         "r3_rel": unit_rel / math.sqrt(p["r3_units"]) * z(),
-        "r_rel": s["r_mirror_rel"] * z(),
-        "m4_rel": s["m4_rel"] * z(),
-        "m5_rel": s["m5_rel"] * z(),
-        "m6_rel": s["m6_rel"] * z(),
-        "m7_rel": s["m7_rel"] * z(),
-        "vbe1_v": s["vbe_unit_v"] * z(),
-        "vbe8_v": s["vbe_unit_v"] * rng.standard_normal((ARRAY_UNITS, n)).mean(axis=0),
     }
+    for name in CURVED:
+        if name in p["curves"]:
+            comps = p["curves"][name]
+            out[name] = curve_draws(comps, rng.standard_normal((n, len(comps))))
+        else:
+            out[name] = s[FLAT[name]] * z()
+    return {name: out[name] for name in INPUTS}
 
 
 def only(drawn: dict, term: str) -> dict:
@@ -336,34 +389,38 @@ def only(drawn: dict, term: str) -> dict:
     return {name: (v if name in TERMS[term] else np.zeros_like(v)) for name, v in drawn.items()}
 
 
-def three_sigma_pct(p: dict, errors: dict, ladder) -> tuple[float, float]:
-    """The 99.73rd percentile over the draws of the largest |VREF(T) - 1.000 V| after each
-    draw's own trim, in percent of 1.000 V: what 3-sigma of parts stay within. Also the
-    untrimmed sigma of VREF at code 32, 27 C, in mV."""
+def parts(p: dict, errors: dict | None, ladder) -> dict:
+    """Each draw after its own trim at 27 C: the largest |VREF(T) - 1.000 V| in percent of
+    1.000 V (residual_pct), the box TC in ppm/C (box_ppm), and the untrimmed reading (V)."""
     _, vrefs = trimmed(p, errors, ladder)
-    worst = largest(vrefs - trim.TARGET_V)
-    untrimmed = reading(p, errors)
-    return (float(np.percentile(worst, PERCENTILE)) / trim.TARGET_V * 100,
-            float(np.std(untrimmed)) * 1e3)
+    return {"residual_pct": np.atleast_1d(largest(vrefs - trim.TARGET_V)) / trim.TARGET_V * 100,
+            "box_ppm": np.atleast_1d(box_ppm(p["temps_c"], vrefs)),
+            "reading_v": np.atleast_1d(reading(p, errors))}
 
 
 def residual(params: dict, draws: int = DRAWS, seed: int = SEED, ladder=None) -> dict:
-    """The residual after one trim at 27 C (three_sigma_pct) with every term drawn, and each
-    term's share: the same figure with only that term drawn. Shares hold the nominal error
-    and the trim step too, so they do not add up to the whole."""
+    """The 99.73rd percentile over the draws, after each draw's own trim at 27 C, of the
+    largest |VREF(T) - 1.000 V| (residual_3sigma_pct: what 3-sigma of parts stay within)
+    and of the box TC (tc_part_ppm: the per-part figure); the untrimmed sigma at code 32,
+    27 C; and each term's share: the same figures with only that term drawn. Shares hold
+    the nominal error and the trim step too, so they do not add up to the whole."""
     p = check(params)
     if draws < 1:
         raise ModelError("draws must be at least 1")
     ladder = trim.read_ladder() if ladder is None else ladder
     drawn = draw(p, draws, seed)
-    total, sigma = three_sigma_pct(p, drawn, ladder)
-    out = {"residual_3sigma_pct": total, "untrimmed_sigma_mv": sigma}
-    _, nominal = trimmed(p, None, ladder)
-    out["residual_nominal_pct"] = float(largest(nominal - trim.TARGET_V)) / trim.TARGET_V * 100
+    every = parts(p, drawn, ladder)
+    out = {"residual_3sigma_pct": percentile(every["residual_pct"]),
+           "untrimmed_sigma_mv": float(np.std(every["reading_v"])) * 1e3,
+           "tc_part_ppm": percentile(every["box_ppm"])}
+    nominal = parts(p, None, ladder)
+    out["residual_nominal_pct"] = float(nominal["residual_pct"][0])
+    out["tc_nominal_ppm"] = float(nominal["box_ppm"][0])
     for term in TERMS:
-        share, sigma = three_sigma_pct(p, only(drawn, term), ladder)
-        out[f"share_{term}_pct"] = share
-        out[f"untrimmed_{term}_sigma_mv"] = sigma
+        alone = parts(p, only(drawn, term), ladder)
+        out[f"share_{term}_pct"] = percentile(alone["residual_pct"])
+        out[f"untrimmed_{term}_sigma_mv"] = float(np.std(alone["reading_v"])) * 1e3
+        out[f"tc_part_{term}_ppm"] = percentile(alone["box_ppm"])
     return out
 
 
@@ -393,6 +450,9 @@ def figures(params: dict, draws: int = DRAWS, seed: int = SEED) -> dict:
     out = {"agree_mv": agreement(p)[0], "residual_3sigma_pct": budget["residual_3sigma_pct"]}
     out.update({f"share_{t}_pct": budget[f"share_{t}_pct"] for t in TERMS})
     out["residual_nominal_pct"] = budget["residual_nominal_pct"]
+    out["tc_part_ppm"] = budget["tc_part_ppm"]
+    out.update({f"tc_part_{t}_ppm": budget[f"tc_part_{t}_ppm"] for t in TERMS})
+    out["tc_nominal_ppm"] = budget["tc_nominal_ppm"]
     bad = [name for name, value in out.items() if not math.isfinite(value)]
     if bad:
         raise ModelError(f"not finite: {', '.join(bad)}")
@@ -400,18 +460,32 @@ def figures(params: dict, draws: int = DRAWS, seed: int = SEED) -> dict:
 
 
 # ---- the report ------------------------------------------------------------------------
+def curve_sigma(p: dict, name: str, temps_c) -> np.ndarray:
+    """1 sigma of an input's curves at temps_c (the root of the components' squares)."""
+    comps = p["curves"][name]
+    return np.sqrt(sum(np.interp(temps_c, p["temps_c"], comp) ** 2 for comp in comps))
+
+
+def at_ends(p: dict, name: str, scale: float, unit: str) -> str:
+    """An input's sigma at the ends and 27 C: its curves, or its flat 27 C sigma."""
+    ends = [p["temps_c"][0], T_TRIM_C, p["temps_c"][-1]]
+    if name in p["curves"]:
+        values = curve_sigma(p, name, ends) * scale
+        return "/".join(f"{v:.3g}" for v in values) + f" {unit}"
+    return f"{p['sigma'][FLAT[name]] * scale:.3g} {unit} flat"
+
+
 def table(params: dict, draws: int = DRAWS, seed: int = SEED) -> str:
     p = check(params)
     b = residual(p, draws, seed)
     agree, at = agreement(p)
     s = p["sigma"]
     inputs = {
-        "op1": f"{s['op1_vos_v'] * 1e3:.3f} mV",
-        "op2": f"{s['op2_vos_v'] * 1e3:.3f} mV",
-        "resistors": f"unit {s['unit_rel'] * 100:.3f} %",
-        "mirror": f"r {s['r_mirror_rel'] * 100:.2f}, m4 {s['m4_rel'] * 100:.2f}, "
-                  f"m5 {s['m5_rel'] * 100:.2f} %",
-        "pnp": f"Vbe {s['vbe_unit_v'] * 1e3:.3f} mV",
+        "op1": at_ends(p, "e1_v", 1e3, "mV"),
+        "op2": at_ends(p, "e2_v", 1e3, "mV"),
+        "resistors": f"unit {s['unit_rel'] * 100:.3f} % flat",
+        "mirror": f"r {at_ends(p, 'r_rel', 100, '%')}",
+        "pnp": f"Q1 {at_ends(p, 'vbe1_v', 1e6, 'uV')}",
     }
     tc = tc_through_vbe1_mv(p)
     lines = [
@@ -422,17 +496,20 @@ def table(params: dict, draws: int = DRAWS, seed: int = SEED) -> str:
         f"resistor TC through Vbe1 (code 32): {tc[0]:+.2f} mV at {p['temps_c'][0]:g} C, "
         f"{tc[-1]:+.2f} mV at {p['temps_c'][-1]:g} C",
         "",
-        f"{'term':<16} {'input (1 sigma, 27 C)':<30} {'untrimmed sigma':>16} {'residual 3-sigma':>17}",
+        f"{'term':<16} {'input, 1 sigma at -40/27/125 C':<34} {'untrimmed sigma':>16} "
+        f"{'residual 3-sigma':>17} {'box TC 99.73 %':>15}",
     ]
     for term in TERMS:
-        lines.append(f"{LABELS[term]:<16} {inputs[term]:<30} "
-                     f"{b[f'untrimmed_{term}_sigma_mv']:>13.2f} mV {b[f'share_{term}_pct']:>15.3f} %")
-    lines.append(f"{'nominal':<16} {'(no draws: curvature, step)':<30} {'':>16} "
-                 f"{b['residual_nominal_pct']:>15.3f} %")
-    lines.append(f"{'all terms':<16} {'':<30} {b['untrimmed_sigma_mv']:>13.2f} mV "
-                 f"{b['residual_3sigma_pct']:>15.3f} %")
-    lines.append("residual 3-sigma: the 99.73rd percentile of each part's largest |VREF - 1.000 V| "
-                 "over T after its own trim (limit 1.5 %, target 1.0 %)")
+        lines.append(f"{LABELS[term]:<16} {inputs[term]:<34} "
+                     f"{b[f'untrimmed_{term}_sigma_mv']:>13.2f} mV {b[f'share_{term}_pct']:>15.3f} % "
+                     f"{b[f'tc_part_{term}_ppm']:>9.1f} ppm/C")
+    lines.append(f"{'nominal':<16} {'(no draws: curvature, step)':<34} {'':>16} "
+                 f"{b['residual_nominal_pct']:>15.3f} % {b['tc_nominal_ppm']:>9.1f} ppm/C")
+    lines.append(f"{'all terms':<16} {'':<34} {b['untrimmed_sigma_mv']:>13.2f} mV "
+                 f"{b['residual_3sigma_pct']:>15.3f} % {b['tc_part_ppm']:>9.1f} ppm/C")
+    lines.append("residual 3-sigma and box TC: the 99.73rd percentiles over the draws of each part's "
+                 "largest |VREF - 1.000 V| over T and of its box TC, after its own trim (limits 1.5 % "
+                 f"and {TC_LIMIT_PPM:g} ppm/C)")
     return "\n".join(lines)
 
 

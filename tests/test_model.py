@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from benches import modelbench
 from micvref import model, trim
@@ -55,8 +56,9 @@ def ideal(sigma=None, **changes):
         "r_mirror": [1.0] * len(TEMPS), "m4": [1.0] * len(TEMPS), "m5": [1.0] * len(TEMPS),
         "m6": [1.2] * len(TEMPS), "m7": [1.1] * len(TEMPS),
         "sigma": {"seeds": list(range(1, 11)), "op1_vos_v": 0.0, "op2_vos_v": 0.0,
-                  "unit_rel": 0.0, "vbe_unit_v": 0.0, "r_mirror_rel": 0.0, "m4_rel": 0.0,
+                  "unit_rel": 0.0, "r_mirror_rel": 0.0, "m4_rel": 0.0,
                   "m5_rel": 0.0, "m6_rel": 0.0, "m7_rel": 0.0},
+        "curves": {"vbe1_v": [[0.0] * len(TEMPS)], "vbe8_v": [[0.0] * len(TEMPS)]},
         "transistors": {"reading_v": 1.0, "code": 32, "vref_v": [1.0] * len(TEMPS),
                         "iref_a": [5e-6] * len(TEMPS)},
     }
@@ -150,13 +152,114 @@ def test_op1_offset_trimmed_at_27c_leaves_e_times_1_minus_t_over_t0():
     np.testing.assert_allclose(vref - 1.0, shape * (1 + ntat / e_v), rtol=0.01, atol=1e-6)
 
 
-def test_pnp_spread_is_ptat_and_trims_out():
-    params = ideal(sigma={"vbe_unit_v": 0.5e-3})
+def ptat(amplitude):
+    return (amplitude * (np.array(TEMPS) + 273.15) / T0).tolist()
+
+
+def test_pnp_spread_that_is_ptat_trims_out():
+    params = ideal()
+    params["curves"]["vbe1_v"] = [ptat(0.5e-3)]
     b = model.residual(params, draws=2000)
     assert b["untrimmed_pnp_sigma_mv"] > 3.5          # about 4.6 mV at 27 C
     # the trim's half step grows as T/T0 in the PTAT share (1.2 mV at 125 C); a shift held
     # constant over T would leave about 0.33 x 3 sigma, 0.49 %
     assert b["share_pnp_pct"] < 0.15
+
+
+def restoring(params, curve, code=28):
+    """The amplitude a of a Q1 Vbe error a x curve(T) after which `code` gives exactly
+    1.000 V at 27 C."""
+    p = model.check(params)
+    c27 = model.conditions(p, [27.0])
+    shape = np.array([curve])
+
+    def miss(a):
+        return model.operating_point(p, c27, code, {"vbe1_v": a * shape})["vref"][0, 0] - 1.0
+    return brentq(miss, 0.0, 20e-3, xtol=1e-15)
+
+
+def test_a_ptat_pnp_error_trims_out_to_no_box_change():
+    params = ideal()
+    shape = (np.array(TEMPS) + 273.15) / T0
+    a = restoring(params, shape)
+    ladder = own_ladder(params)
+    codes, vref = model.trimmed(params, {"vbe1_v": np.array([a * shape])}, ladder)
+    assert codes.tolist() == [28]
+    np.testing.assert_allclose(vref[0], 1.0, atol=1e-9)
+    assert model.box_ppm(TEMPS, vref)[0] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_a_constant_vbe_error_leaves_a_slope_of_t_over_t0_minus_1():
+    """A Q1 Vbe error e held over T moves dVbe by e (trimmed like OP1's offset) and Vbe1 by
+    e: at the code that restores 27 C, VREF - 1 = -B (T/T0 - 1), B = e (R3/R1(28) +
+    (R3/R2)(1 + 1/ln 8)) to first order in e."""
+    params = ideal()
+    p = model.check(params)
+    e = restoring(params, np.ones(len(TEMPS)))
+    ladder = own_ladder(params)
+    codes, vref = model.trimmed(params, {"vbe1_v": np.full((1, len(TEMPS)), e)}, ladder)
+    assert codes.tolist() == [28]
+    x = (np.array(TEMPS) + 273.15) / T0 - 1
+    b = e * (p["r3_units"] / R1[28] + p["r3_units"] / p["r2_units"] * (1 + 1 / LN8))
+    np.testing.assert_allclose(vref[0] - 1.0, -b * x, rtol=0.02, atol=2e-7)
+    assert model.box_ppm(TEMPS, vref)[0] == pytest.approx(b / T0 * 1e6, rel=0.02)
+
+
+def test_a_curve_input_is_read_on_the_grid_and_a_flat_one_is_a_constant():
+    p = model.check(ideal())
+    c = model.conditions(p, [-40.0, 26.0, 27.5, 125.0])
+    flat = model.operating_point(p, c, 32, {"vbe1_v": 1e-3})["vref"]
+    curve = model.operating_point(p, c, 32, {"vbe1_v": np.full((1, len(TEMPS)), 1e-3)})["vref"]
+    np.testing.assert_allclose(curve[0], flat, rtol=1e-12)
+    ramp = np.array([TEMPS], dtype=float) * 1e-5
+    got = model._column(c, ramp)
+    np.testing.assert_allclose(got, [[-40e-5, 26e-5, 27.5e-5, 125e-5]], rtol=1e-12)
+    with pytest.raises(model.ModelError):
+        model._column(c, np.zeros((2, 5)))
+
+
+def test_curves_are_drawn_with_their_sigma_at_each_temperature():
+    params = ideal()
+    a = np.linspace(30e-6, 90e-6, len(TEMPS))
+    b = np.linspace(60e-6, 10e-6, len(TEMPS))
+    params["curves"]["vbe1_v"] = [a.tolist(), b.tolist()]
+    p = model.check(params)
+    drawn = model.draw(p, n=40000, seed=3)
+    np.testing.assert_allclose(np.std(drawn["vbe1_v"], axis=0), np.hypot(a, b), rtol=0.02)
+    np.testing.assert_allclose(model.curve_sigma(p, "vbe1_v", TEMPS), np.hypot(a, b), rtol=1e-12)
+
+
+# ---- the per-part figure ------------------------------------------------------------------
+def test_percentile_of_known_draws():
+    assert model.percentile(np.arange(0.0, 101.0), 99) == pytest.approx(99.0)
+    assert model.percentile(np.arange(0.0, 10001.0)) == pytest.approx(9973.0)
+    half_normal = np.abs(np.random.default_rng(1).standard_normal(400000))
+    assert model.percentile(half_normal) == pytest.approx(3.0, rel=0.01)
+    for bad in ([], [1.0, float("nan")]):
+        with pytest.raises(model.ModelError):
+            model.percentile(bad)
+
+
+def test_box_of_a_line_and_of_a_bow():
+    temps = np.array(TEMPS, dtype=float)
+    assert model.box_ppm(temps, 1 + 20e-6 * (temps - 27)) == pytest.approx(20.0, rel=1e-9)
+    bow = 1 - 0.5e-6 * (temps - 40) ** 2
+    assert model.box_ppm(temps, bow) == pytest.approx(0.5e-6 * 85 ** 2 / (1 - 0.5e-6 * 13 ** 2)
+                                                      / 165 * 1e6, rel=1e-9)
+
+
+def test_op1_per_part_tc_known_answer():
+    """Only OP1 drawn: each part's box is gain |e1| / T0 (a line through 27 C), so the
+    99.73rd percentile is 3 sigma of it; the step adds up to about 3 ppm/C a part."""
+    params = ideal(sigma={"op1_vos_v": 1.2e-3})
+    b = model.residual(params, draws=10000)
+    gain = params["r3_units"] / R1[32] * (1 + R1[32] / (81.5 * LN8))
+    expected = 3.0 * gain * 1.2e-3 / T0 * 1e6
+    assert b["tc_part_ppm"] == pytest.approx(expected, rel=0.05)
+    assert b["tc_part_op1_ppm"] == pytest.approx(b["tc_part_ppm"], rel=1e-12)
+    for term in ("op2", "resistors", "mirror", "pnp"):
+        assert b[f"tc_part_{term}_ppm"] == pytest.approx(0.0, abs=1e-6)
+    assert b["tc_nominal_ppm"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_op1_residual_three_sigma_known_answer():
@@ -176,12 +279,15 @@ def test_op1_residual_three_sigma_known_answer():
 
 def test_residual_is_reproducible_with_its_seed():
     params = ideal(sigma={"op1_vos_v": 0.4e-3, "op2_vos_v": 2e-3, "unit_rel": 0.0039,
-                          "vbe_unit_v": 60e-6, "r_mirror_rel": 3e-3, "m4_rel": 3e-3,
+                          "r_mirror_rel": 3e-3, "m4_rel": 3e-3,
                           "m5_rel": 3e-3, "m6_rel": 3e-3, "m7_rel": 3e-3})
+    params["curves"]["vbe1_v"] = [ptat(60e-6)]
+    params["curves"]["vbe8_v"] = [ptat(20e-6), [5e-6] * len(TEMPS)]
     a = model.residual(params, draws=500, seed=5)
     assert a == model.residual(params, draws=500, seed=5)
     assert a != model.residual(params, draws=500, seed=6)
     assert a["residual_3sigma_pct"] >= max(a[f"share_{t}_pct"] for t in model.TERMS) * 0.9
+    assert a["tc_part_ppm"] >= max(a[f"tc_part_{t}_ppm"] for t in model.TERMS) * 0.9
 
 
 # ---- the largest difference ---------------------------------------------------------------
@@ -231,8 +337,9 @@ def garbled(path, value):
                                   "unit_ohm", "pnp", "pnp.i_a", "pnp.vbe_unit_v",
                                   "pnp.vbe_array_v", "op1_vos_v", "op2_vos_v", "r_mirror",
                                   "m4", "m5", "m6", "m7", "sigma", "sigma.op1_vos_v",
-                                  "sigma.unit_rel", "sigma.vbe_unit_v", "sigma.m5_rel",
-                                  "transistors", "transistors.code", "transistors.vref_v"])
+                                  "sigma.unit_rel", "sigma.m5_rel", "curves", "curves.vbe1_v",
+                                  "curves.vbe8_v", "transistors", "transistors.code",
+                                  "transistors.vref_v"])
 def test_missing_key_fails(path):
     with pytest.raises(model.ModelError, match=path.split(".")[-1]):
         model.check(without(path))
@@ -263,6 +370,13 @@ def _nan_at_3(values):
     ("transistors.code", 64),
     ("transistors.code", 31.5),
     ("transistors.vref_v", lambda v: v + [1.0]),
+    ("curves.vbe1_v", []),                             # no component
+    ("curves.vbe1_v", lambda v: v * 5),                # more components than the model takes
+    ("curves.vbe1_v", lambda v: [v[0][:-1]]),          # one temperature short
+    ("curves.vbe8_v", lambda v: [_nan_at_3(v[0])]),
+    ("curves.vbe8_v", [["0.0"] * len(TEMPS)]),
+    ("curves", lambda v: dict(v, e3_v=[[0.0] * len(TEMPS)])),   # no such input
+    ("curves", [[0.0] * len(TEMPS)]),
 ])
 def test_garbled_key_fails(path, value):
     with pytest.raises(model.ModelError):

@@ -243,3 +243,127 @@ def test_r1_units_follow_the_core():
     assert r1[63] == pytest.approx(7.3889, abs=1e-4) and r1[32] == pytest.approx(8.2714, abs=1e-4)
     assert r1[0] == pytest.approx(9.4266, abs=1e-4)
     assert float(gen.value(gen.R2)) == 81.5 and float(gen.value(gen.R3)) == 66
+
+
+# ---- the errors over temperature
+TEMPS = sorted(set(range(-40, 126, 5)) | {27})
+
+
+def test_components_of_two_known_shapes():
+    """Curves made of two shapes with independent normal weights: two components, whose
+    root sum of squares is the curves' rms at every temperature."""
+    t = np.array(TEMPS, dtype=float) + 273.15
+    hot = 40e-6 * (t / 300.15) * (1 + 5 * np.log(t / 303.15))
+    cold = 30e-6 * (300.15 / t) ** 3
+    rng = np.random.default_rng(2)
+    z = rng.standard_normal((400, 2))
+    dev = z[:, :1] * hot + z[:, 1:] * cold
+    comps, left = mb.components(dev)
+    assert comps.shape == (2, len(TEMPS)) and left <= mb.UNEXPLAINED
+    np.testing.assert_allclose(np.sqrt((comps ** 2).sum(axis=0)), mb.rms(dev), rtol=1e-9)
+    assert all(c[np.argmax(np.abs(c))] > 0 for c in comps)
+
+
+def test_components_of_a_constant_spread_is_one_flat_curve():
+    dev = np.outer(np.random.default_rng(4).standard_normal(50) * 1e-3, np.ones(len(TEMPS)))
+    comps, left = mb.components(dev)
+    assert comps.shape == (1, len(TEMPS)) and left == pytest.approx(0.0, abs=1e-12)
+    np.testing.assert_allclose(comps[0], mb.rms(dev[:, 0]), rtol=1e-9)
+
+
+@pytest.mark.parametrize("dev", [np.zeros((10, 5)), np.ones((1, 5)), np.array([[1.0, np.nan]] * 3)])
+def test_components_refuse_curves_that_say_nothing(dev):
+    with pytest.raises(BenchError):
+        mb.components(dev)
+
+
+def test_components_refuse_noise_that_needs_more_than_the_model_takes():
+    dev = np.random.default_rng(6).standard_normal((200, len(TEMPS)))
+    with pytest.raises(BenchError, match="components"):
+        mb.components(dev)
+
+
+def fake_figures(scale, nt=3):
+    base = np.linspace(1.0, 2.0, nt)
+    return {"e1": base * 1e-4 * scale, "e2": base * 2e-4 * scale,
+            **{f"{r}_t": np.tile(1.0 + 0.01 * scale * base, (mb.MIRROR_COPIES, 1))
+               for r in ("r_mirror", "m4", "m5", "m6", "m7")},
+            "unit_ohm_each": np.full((mb.STRING, nt), 3200.0) * (1 + 0.001 * scale),
+            "vq1": np.full((mb.PNP_GROUPS, nt), 0.7) + 1e-4 * scale,
+            "vq8": np.full((mb.PNP_GROUPS, nt), 0.64) + 2e-5 * scale}
+
+
+def test_errors_over_t_are_against_the_nominal_and_every_copy_is_a_part():
+    nominal = fake_figures(0.0)
+    samples = [fake_figures(1.0), fake_figures(-2.0)]
+    dev = mb.errors_over_t(samples, nominal)
+    assert dev["vbe1_v"].shape == (2 * mb.PNP_GROUPS, 3)
+    np.testing.assert_allclose(dev["vbe1_v"][:mb.PNP_GROUPS], 1e-4)
+    np.testing.assert_allclose(dev["vbe8_v"][mb.PNP_GROUPS:], -4e-5)
+    np.testing.assert_allclose(dev["e1_v"][1], -2e-4 * np.linspace(1.0, 2.0, 3))
+    np.testing.assert_allclose(dev["m4_rel"][0], 0.01 * np.linspace(1.0, 2.0, 3))
+    assert dev["m4_rel"].shape == (2 * mb.MIRROR_COPIES, 3) and dev["e1_v"].shape == (2, 3)
+    assert dev["unit_rel"].shape == (2 * mb.STRING, 3)
+    with pytest.raises(BenchError, match="did not take"):
+        mb.errors_over_t([fake_figures(0.0)], nominal)
+
+
+def test_pnp_copies_are_fed_the_core_currents_into_their_emitters():
+    op = {"i_mp1": np.array([1.6e-6, 2.0e-6]), "i_mp2": np.array([1.7e-6, 2.1e-6])}
+    lines = mb.pnp_copies(op, [-40, 125])
+    assert f"xqu0 0 0 qu0 {mb.PNP}" in lines
+    assert "bqu0 qu0 0 i = pwl(temper, -40, -1.6e-06, 125, -2e-06)" in lines
+    assert "bqa3 qa3 0 i = pwl(temper, -40, -1.7e-06, 125, -2.1e-06)" in lines
+    assert len([l for l in lines if l.startswith("xqa1_")]) == mb.ARRAY
+    assert len([l for l in lines if l.startswith("xqu")]) == mb.PNP_GROUPS
+
+
+def test_the_bench_prints_the_seeds_sigmas_and_the_models_at_the_ends():
+    temps = [-40.0, 27.0, 125.0]
+    rng = np.random.default_rng(8)
+    dev = {name: rng.standard_normal((40, 3)) * 1e-4 for name in
+           ("e1_v", "e2_v", "r_rel", "m4_rel", "m5_rel", "m6_rel", "m7_rel", "unit_rel")}
+    dev["vbe1_v"] = rng.standard_normal((40, 1)) * np.array([[90e-6, 70e-6, 140e-6]])
+    dev["vbe8_v"] = rng.standard_normal((40, 1)) * np.array([[30e-6, 25e-6, 50e-6]])
+    p = {"temps_c": temps, "curves": {n: mb.components(dev[n])[0].tolist() for n in ("vbe1_v", "vbe8_v")}}
+    fig = mb.at_ends_figures(p, {"errors": dev, "unexplained": {"vbe1_v": 0.0}, "seed_temps": temps})
+    for tag in ("m40", "27", "125"):
+        assert fig[f"model_sigma_dvbe_{tag}_uv"] == pytest.approx(fig[f"sigma_dvbe_{tag}_uv"], rel=0.2)
+    assert fig["sigma_q1_125_uv"] == pytest.approx(mb.rms(dev["vbe1_v"][:, 2]) * 1e6)
+    # a pnp error proportional to T leaves nothing once its 27 C part is scaled by T/T0
+    t_k = np.array(temps) + 273.15
+    dev["vbe1_v"] = rng.standard_normal((40, 1)) * 70e-6 * t_k / 300.15
+    dev["vbe8_v"] = np.zeros((40, 3))
+    fig = mb.at_ends_figures(p, {"errors": dev, "unexplained": {"vbe1_v": 0.0}, "seed_temps": temps})
+    assert fig["dvbe_not_ptat_m40_uv"] == pytest.approx(0.0, abs=1e-9)
+    assert fig["dvbe_not_ptat_125_uv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_over_t_deck_holds_the_mirror_and_feeds_the_copies_at_every_temperature(signoff_env):
+    temps = [-40, 27, 125]
+    op = {key: np.array([1.0, 2.0, 3.0]) for key in mb.CIRCUIT}
+    op["i_mp1"], op["i_mp2"] = np.array([1.6e-6, 2e-6, 2.6e-6]), np.array([1.6e-6, 2e-6, 2.6e-6])
+    text = mb.over_t_deck(str(signoff_env / "header.spice"), op, temps, ["v(xdut.xmir.s1)=1.5", "v(xdut.gp)=0.6"])
+    lines = text.splitlines()
+    assert "bmi0_gp mi0_gp 0 v = pwl(temper, -40, 1, 27, 2, 125, 3)" in lines
+    assert f"bmi{mb.MIRROR_COPIES - 1}_ibn mi{mb.MIRROR_COPIES - 1}_ibn 0 v = pwl(temper, -40, 1, 27, 2, 125, 3)" in lines
+    assert len([l for l in lines if l.startswith("xmi")]) == mb.MIRROR_COPIES
+    assert "bqu11 qu11 0 i = pwl(temper, -40, -1.6e-06, 27, -2e-06, 125, -2.6e-06)" in lines
+    assert ".nodeset v(xmi0.s1)=1.5" in lines and not any("o1_gp" in l for l in lines)
+    runs = [l for l in lines if l == "op" or l.startswith(("dc temp", "option temp"))]
+    assert runs == ["option temp=27", "op", "option temp=-40", "op", "option temp=125", "op"]
+    echo = next(l for l in lines if l.lstrip().startswith('echo "mbt '))
+    assert echo.count("$&mbx_") == len(mb.OVER_T_COLUMNS)
+    row = np.array([[27.0] + [0.001] * len(mb.RATIOS) * mb.MIRROR_COPIES
+                    + [0.7] * mb.PNP_GROUPS + [0.64] * mb.PNP_GROUPS])
+    fig = mb.over_t_figures(row)
+    assert fig["m6_t"].shape == (mb.MIRROR_COPIES, 1) and fig["m6_t"][2, 0] == pytest.approx(1.301)
+    assert fig["vq8"].shape == (mb.PNP_GROUPS, 1)
+
+
+def test_a_block_input_cannot_follow_temperature_from_one_temperature():
+    temps = [-40.0, 27.0, 125.0]
+    dev = np.ones((3, 1))
+    with pytest.raises(BenchError, match="only at"):
+        mb.on_grid(dev, "e1_v", temps)
+    np.testing.assert_array_equal(mb.on_grid(np.ones((3, 3)), "m4_rel", temps), np.ones((3, 3)))
