@@ -50,10 +50,17 @@ trim: $(DEPS)
 ladder: $(DEPS)
 	$(PYTHON) -m micvref.ladder
 
-# the mismatch rows that CI leaves out for its time (signoff/mc.toml); about 20 minutes on 8 cores
+# the mismatch rows that CI leaves out for its time (signoff/mc.toml), then the README's
+# section of them (doc/mc.py); some 80 minutes on 3 cores
+MC_JOBS ?= 3
 mc: $(DEPS) $(EXTRACTED)
-	signoff sim signoff/mc.toml start --corner ss_cold,ff_hot --samples 20 --out build/mc/start
-	signoff sim signoff/mc.toml tc --corner tt --samples 10 --out build/mc/tc
+	@mkdir -p build/mc; echo "$$(git describe --always --dirty) $$(date +%s)" > build/mc/stamp
+	signoff sim signoff/mc.toml start --corner ss_cold,ff_hot --samples 20 -j $(MC_JOBS) --out build/mc/start
+	signoff sim signoff/mc.toml tc --corner tt --samples 30 -j $(MC_JOBS) --out build/mc/tc_tt
+	signoff sim signoff/mc.toml tc --corner ss_cold --samples 20 -j $(MC_JOBS) --out build/mc/tc_ss_cold
+	signoff sim signoff/mc.toml tc --corner ff_hot --samples 20 -j $(MC_JOBS) --out build/mc/tc_ff_hot
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j $(MC_JOBS) --out build/mc/model
+	$(PYTHON) -m doc.mc build/mc
 
 # the README's table and plots from the last sign-off run (build/signoff/micvref)
 readme plots: $(DEPS)

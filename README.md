@@ -100,14 +100,13 @@ and the trim inverters, the inverters' pfets and OP1's pair as a common-centroid
 
 ## Mismatch rows outside CI
 
-Two rows of `signoff/mc.toml` cost more than CI's time allows and run by `make mc`. Last
-run on 2026-12-25, the two commands of `make mc` on a copy holding the cells and benches of
-commit c1c20f5 (51 minutes on 8 cores shared with other simulations):
+The rows of `signoff/mc.toml` cost more than CI's time allows and run by `make mc`, which
+then runs the model bench at the three corners and writes the section below
+(`python3 -m doc.mc`): the transistor samples of each per-part figure beside the model's
+draws.
 
-| Row | Figure | Limit | Samples | Result | Status |
-|---|---|---|---|---|---|
-| start_mismatch | start.started | >= 1 | 20 at ss_cold, 20 at ff_hot | 1 in all 40 | pass |
-| tc_trimmed_mismatch | tc.vref_box_ppm | <= 60 ppm/C | 10 at tt, each trimmed | 19.2 to 48.0 (codes 29-36) | pass |
+<!-- mc: begin (python3 -m doc.mc) -->
+<!-- mc: end -->
 
 ## Pins
 
@@ -137,7 +136,7 @@ Other targets:
     make trim VREF=0.9871                    # the production pick from one reading at code 32, 27 C, and the
                                              # model's 3-sigma band after trim (from the last make test)
     make ladder                              # regenerates micvref/ladder.csv from the trim bench at tt
-    make mc                                  # the two mismatch rows that CI leaves out for its time (below)
+    make mc                                  # the mismatch rows that CI leaves out for its time, beside the model (below)
     make readme                              # the table above and the plots in doc/ from the last sign-off run
     make layout                              # the core's GDS from layout/core.py, then signoff run signoff/core.toml
     make layout-png                          # doc/core-layout.png from that GDS
@@ -171,4 +170,5 @@ everything that failed is on the pending list.
     signoff/   micvref.toml and core.toml (each includes its locked limits), mc.toml, pending
     tests/     pytest; faults/ the planted bugs as patches
     doc/       design_review.rst (the review table), design-notes.md, plots, datasheet.md, and
-               their generators: readme (the README's results), plots, datasheet
+               their generators: readme (the README's results), mc (its mismatch section), plots,
+               datasheet
