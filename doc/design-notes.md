@@ -572,3 +572,64 @@ holds the pruned netlist to Magic's on every tap, step, R2 and R3, and the block
     tap_step_metal "missed: 8.33734 % (at most 4)", its largest step 1.850 mV; the clean
     array "met: 2.10003 %", steps 1.708-1.827 mV, box 22.4 ppm/C. With the extraction of 60
     it is the configuration's fault `section_out_of_order` (build `make gds`).
+
+## The per-part TC: the model against transistor samples
+
+Transistor samples are `signoff sim signoff/mc.toml tc --corner C --samples N -j 3 --out
+build/mc/tc_C` (rows tc_trimmed_mismatch and residual_mismatch, and their `_corners` twins;
+30 samples at tt, 20 at ss_cold and ff_hot, seeds 1-N, the extracted core); the model's
+figures are `signoff sim signoff/micvref.toml model --corner C --samples 0` and
+`python3 -m micvref.model --params .../model_params.json` on its parameters.
+
+80. **The model's tail was thinner than the transistors'** (design review, "Review of the
+    signed-off design", B2), reproduced on the design of 26d402f before any change to the
+    model: at tt the 30 samples' box TC runs 19.2-62.7 ppm/C, median 27.4, 90th percentile
+    47.3; the four largest are samples 11 (62.7), 26 (55.3), 7 (48.0) and 29 (47.2), as the
+    review found, and sample 11 misses 60 ppm/C (reading 984.14 mV, code 41, VREF 991.92 to
+    1002.27 mV: a 10.35 mV box). ss_cold, 20 samples: 24.2-58.1 (sample 11 the largest, code
+    41); ff_hot, 20 samples: 20.5-69.1 (sample 11 again, reading 983.33 mV, code 42). Every
+    figure is the review's to its last digit. Residual after trim (the largest |VREF -
+    1.000 V| over -40..125 C, now printed by the tc bench as residual_pct): 0.29-0.81 % at tt,
+    0.31-0.80 % at ss_cold, 0.29-0.77 % at ff_hot. No sweep point needed a transient (0 in
+    every sample). Cost: 25, 17 and 18 minutes on 3 cores, 143 CPU-seconds a run on the
+    shared machine. Cause and fix: 82.
+81. **The model bench did not run.** Since the scripts moved to benches/, the configuration's
+    command for the bench `model` still named the model module, which only prints a saved
+    parameter file's table and needs `--params`: `signoff sim ... model` would have stopped
+    on its usage line. Fix: the command is `python3 -m benches.modelbench`.
+82. **The pnp term was one Vbe shift measured at 27 C and scaled by T/T0**, so the trim
+    removed all of it. The kit's mismatch moves each pnp's IS and XTI together (xti = 5 (1 +
+    mm_is), tref 30 C) and its BF, ISE and VAF together: the IS part is -VT mm_is (1 + 5
+    ln(T/Tref)), which bends, and with the emitter current forced a BF error moves the
+    collector current by about 1/(1 + BF) of it, most where BF is lowest (cold). Fix: the
+    model bench runs, for each of its 20 seeds, a deck of 12 copies of Q1 at I(MP1) and 12
+    arrays of eight separate units at I(MP2), the core's own currents at each of the tc
+    bench's 35 temperatures (0.2 s a deck), and takes each part's Vbe error against the
+    nominal deck; the model's d1(T) and d8(T) are the principal components of those 240
+    curves each, scaled to 1 sigma and weighted by normal draws. Two components leave 0.03 %
+    of the squared error at every corner (bench figure unexplained_max): one mechanism that
+    grows to hot (IS/XTI) and one largest cold (BF). The unit's sigma at -40 / 27 / 125 C:
+    80.8 / 64.7 / 130.9 uV at ss_cold, 91.7 / 75.5 / 135.7 at ff_hot; dVbe's (Q1 against the
+    array): 84.8 / 67.5 / 137.3 and 95.6 / 78.5 / 142.4 uV (the review's deck: 93 / 72 / 146
+    at 2 uA each, 30 seeds); after its PTAT part is taken off, 59.7 and 113.4 uV remain at
+    -40 and 125 C at ss_cold, 61.1 and 114.3 at ff_hot (review 66 and 124). The model's draws
+    give dVbe 85.7 / 68.4 / 139.2 uV at ss_cold. With the term following temperature the pnp
+    share of the per-part box TC is 45.0 ppm/C at ss_cold and 39.8 at ff_hot (the nominal
+    bow included), and the residual's pnp share 0.77 % and 0.63 %.
+83. **The tc bench counted a transient fallback as none** (review B5). Its sweep takes each
+    point by Newton, then gmin stepping, then ngspice's 2 ns transient op; only points redone
+    by the bench's own 400 us transient were counted. The runner could not tell which point
+    the fallback gave: it read ngspice's stdout and stderr from two pipes, and on a pipe
+    ngspice's stdout is buffered, so its notes ("Transient op started") all landed after the
+    result lines (a diode deck of three ops, run by hand). Fix: the runner has ngspice write
+    its own log (`-o`), where each note stands before its point; the bench counts a point
+    whose note precedes its line, or that it redid (points_by_transient). On today's design
+    no tc sweep fell back at any corner or sample (ss_cold nominal: six points by gmin
+    stepping), so the review's ss_cold, 10 C point is not seen again; the count is tested on
+    a canned log and on a real diode deck.
+84. **Two rules for a part-printed result line.** The model bench's sweep took a failed
+    point that printed its temperature and some values as a point to redo; the tc bench's
+    sweep, reading the same deck's 'tcp' lines, stopped with "an unreadable result line".
+    Fix: one function (tcbench.tagged) reads both benches' lines: a point with values
+    missing or NaN is all NaN (redone) where its op may fail and an error elsewhere; a value
+    that is not a number, extra values or a missing line are errors everywhere.
