@@ -582,7 +582,7 @@ figures are `signoff sim signoff/micvref.toml model --corner C --samples 0` and
 `python3 -m micvref.model --params .../model_params.json` on its parameters.
 
 80. **The model's tail was thinner than the transistors'** (design review, "Review of the
-    signed-off design", B2), reproduced on the design of 26d402f before any change to the
+    signed-off design", B2), reproduced on dc87e28 (the circuits and capacitance-only extraction of 0bf82e3) before any change to the
     model: at tt the 30 samples' box TC runs 19.2-62.7 ppm/C, median 27.4, 90th percentile
     47.3; the four largest are samples 11 (62.7), 26 (55.3), 7 (48.0) and 29 (47.2), as the
     review found, and sample 11 misses 60 ppm/C (reading 984.14 mV, code 41, VREF 991.92 to
