@@ -7,7 +7,7 @@ a VREF that never leaves the band after the event gives 0. On the 1 ms ramp it a
 the largest error while the supply still rises (ramp1m_err_mv).
 
     python3 -m benches.settle            # in $SIGNOFF_DIR after benches/wakeup.sp
-    python3 -m benches.settle wound      # after benches/wound.sp: t_wound_us from its start
+    python3 -m benches.settle wound      # after benches/wound.sp: t_wound_us from the release
 """
 
 from __future__ import annotations
@@ -23,9 +23,10 @@ from benches.figures import core_off, report
 BAND = 1e-3          # +-0.1 % of final
 VDD_MIN = 1.62       # the ramps are timed from VDD crossing this
 PD_FALL_S = 10e-6    # PD falls at 10 us in the pd run
+WOUND_RELEASE_S = 30e-6   # the wound bench's switches open
 AFTER_S = 300e-6     # the run must reach this long after the event
 RUNS = {"t_pd_us": "wake_pd", "t_ramp1u_us": "wake_ramp1u", "t_ramp1m_us": "wake_ramp1m"}
-EVENT_S = {"wake_pd": PD_FALL_S, "wound": 0.0}   # the others: VDD crossing 1.62 V
+EVENT_S = {"wake_pd": PD_FALL_S, "wound": WOUND_RELEASE_S}   # the others: VDD crossing 1.62 V
 RAMP_END = 0.999     # the ramp has ended when VDD is within 0.1 % of its final value
 
 

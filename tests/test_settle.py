@@ -54,3 +54,27 @@ def test_ramp_error_window():
     assert settle.ramp_error(t, vref, vdd, t_event) == pytest.approx(0.5e-3, rel=1e-6)
     flat = 1.62 * np.clip((t - 10e-6) / 1e-3, 0, 1)  # VDD of 1.62 V: the window is empty
     assert settle.ramp_error(t, np.ones_like(t), flat, settle.vdd_crossing(t, flat)) == 0.0
+
+
+def test_wound_time_runs_from_the_release(tmp_path, monkeypatch, capsys):
+    t = np.linspace(0, 350e-6, 35001)
+    tau = 5e-6
+    t0 = settle.WOUND_RELEASE_S
+    vref = np.where(t < t0, 0.8, 1.0 - 0.2 * np.exp(-(t - t0) / tau))
+    on = np.ones_like(t)
+    data = np.column_stack([t, vref, 1.62 * on, 2e-6 * on, 0 * on, 0 * on, 0 * on])
+    np.savetxt(tmp_path / "wound", data, header="time v(vref) v(vdd) i p op1 op2 inj", comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle.main(["wound"]) == 0
+    # band 0.1 % of final (1 V) from the release: tau ln(0.2 / 1e-3) = 26.49 us
+    assert "t_wound_us = 26.49" in capsys.readouterr().out
+
+
+def test_wound_run_that_ends_too_soon_after_the_release_fails(tmp_path, monkeypatch, capsys):
+    t = np.linspace(0, 320e-6, 3201)
+    on = np.ones_like(t)
+    data = np.column_stack([t, on, 1.62 * on, 2e-6 * on, 0 * on, 0 * on, 0 * on])
+    np.savetxt(tmp_path / "wound", data, header="time v(vref) v(vdd) i p op1 op2 inj", comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle.main(["wound"]) == 1
+    assert "under 300 us" in capsys.readouterr().out
