@@ -1,10 +1,7 @@
-"""Supply-dip recovery, the post script of the dip bench.
+"""Supply-dip recovery: the dip bench's post script.
 
-VDD falls from the corner's value to 1.3 V and returns. Final is VREF at the end of the
-run, at least 300 us after the return. The time runs from VDD regaining 1.62 V to the
-last instant VREF is outside +-0.1 % of final (as the wake-up times); the overshoot is
-the largest VREF - final from that instant on (negative if VREF only rises into its band).
-The core must be on just before the dip and at the end of the run.
+Timed from VDD regaining 1.62 V (as the wake-up times); the overshoot is negative if VREF
+only rises into its band.
 
     python3 -m benches.dip               # in $SIGNOFF_DIR after benches/dip.sp
 """

@@ -1,15 +1,7 @@
 """The loop bench (a command bench of the sign-off configuration).
 
-The loop gain of each loop at codes 0, 32 and 63, broken at the top's probes (Tian's
-method, benches.loopgain). One deck takes each code's operating point by the
-configuration's transient from power-up and writes its nodes; then a deck a code starts
-from those nodes as nodesets, Newton first, checks its op as benches/core_on.ctl does and
-against the transient's VREF, and runs four ac sweeps: each probe's voltage and current
-run for each loop.
-
-An ac computes its own operating point. At the end of a transient one, OP1's phase margin
-moved by degrees with that transient's time step; Newton's, from these nodesets or from
-scratch, agree.
+Each ac must run on Newton's op from the transient's nodes: on a transient op, OP1's phase
+margin follows that transient's time step.
 """
 
 from __future__ import annotations

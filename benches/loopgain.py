@@ -1,14 +1,9 @@
 """Loop gain by Tian's method, from the loop bench's ac runs (benches.loopbench).
 
-Each loop is broken at its probe: a series source V(load) = V(driver) + v and a shunt
-current source into the load side. Two ac runs give the return ratios
+    Tv = -V(driver) / V(load),   Ti = i_d / (1 - i_d),   T = (Tv Ti - 1) / (Tv + Ti + 2)
 
-    voltage run:  Tv = -V(driver) / V(load)
-    current run:  Ti =  i_d / (1 - i_d)      (i_d: the part of 1 A that flows into the driver)
-
-and the loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2). The phase margin is 180 deg plus
-the phase of T where |T| crosses 1; with several crossings the worst is taken. A loop
-whose T is not positive at the lowest frequency (wrong sign) or never reaches 1 is an error.
+i_d is the part of the probe's 1 A that flows into the driver. With several crossings of
+|T| = 1 the worst phase margin is taken.
 
     python3 -m benches.loopgain          # in $SIGNOFF_DIR after the loop bench's ac runs
 """

@@ -1,11 +1,8 @@
-"""The error model's parameters at one corner, from block benches held at the whole
-circuit's operating point at each temperature (run by the bench `model`).
+"""The error model's parameters at one corner: the bench `model`.
 
-The five block benches share one deck; its held sources are tables on the temperature, so
-one op at 27 C and two dc temperature sweeps from it cover the tc bench's temperatures (one
-op a temperature under signoff's transient fallback took over 10 minutes). Each mismatch seed
-runs that deck at 27 C, and a small one of mirror and pnp copies at every temperature: their
-errors change shape with temperature, and the model takes them as curves.
+The block benches are held at the whole circuit's operating point at each temperature. Each
+mismatch seed runs them at 27 C only (their errors held flat over T), and mirror and pnp
+copies at every temperature (their errors become the model's curves).
 """
 
 from __future__ import annotations

@@ -1,10 +1,6 @@
 """PD pulses while running, the post script of the pdpulse bench.
 
-Each run holds PD high from 10 us for its width, from the running state. Final is VREF at
-the end of the run, 310 us after PD falls. The overshoot is the largest VREF - final from
-PD rising to the end; the time runs from PD falling to the last instant VREF is outside
-+-0.1 % of final (as the wake-up times). The core must be on before the pulse and at the
-end, and the pulse must have turned the core current off.
+The overshoot counts from PD rising, the time from PD falling (as the wake-up times).
 
     python3 -m benches.pdpulse           # in $SIGNOFF_DIR after benches/pdpulse.sp
 """

@@ -1,10 +1,7 @@
 """Wake-up time, the post script of the wakeup bench (specification, definitions).
 
-Final is VREF at the end of the run, which lies at least 300 us after the event with the
-supply settled. The time runs from the event (PD falling, or VDD crossing 1.62 V on its
-ramp) to the last instant VREF is outside +-0.1 % of final, interpolated between points;
-a VREF that never leaves the band after the event gives 0. On the 1 ms ramp it also gives
-the largest error while the supply still rises (ramp1m_err_mv).
+Timed from PD falling, or from VDD crossing 1.62 V on a ramp, to the last instant VREF is
+outside +-0.1 % of its value at the end of the run.
 
     python3 -m benches.settle            # in $SIGNOFF_DIR after benches/wakeup.sp
     python3 -m benches.settle wound      # after benches/wound.sp: t_wound_us from the release

@@ -1,10 +1,5 @@
 """gm/ID tables of the kit's low-voltage devices.
 
-For each device type and corner one ngspice run (one thread) sweeps Vgs at a fixed
-|Vds| for a set of channel lengths, and saves gm, gds, id, vdsat and vth of every
-instance. The runs go in parallel, one process each. Output: build/tables/DEV_CORNER.npz
-and a readable .txt beside it.
-
     python3 -m benches.tables            # all devices, tt 27 C and ss -40 C
     python3 -m benches.tables --show nfet_01v8_lvt tt 4 18
         # L = 4 um at gm/ID 18: ID/W, gm/gds, Vgs, Vdsat, Vt

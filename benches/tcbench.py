@@ -1,26 +1,8 @@
 """The tc bench (a command bench of the sign-off configuration).
 
-One trim at 27 C, as the specification defines it: VREF is read once at the default code
-32 at 27 C; the production procedure (micvref.trim, with the committed ladder) picks the
-code; that code is then held from -40 to 125 C in 5 C steps, and at 27 C. Prints
-
-    vref_box_ppm    (max - min of VREF) / (VREF(27 C) x 165 C), in ppm/C
-    iref_drift_ppm  the same for IREF into its 0.7 V termination
-    residual_pct    largest |VREF - 1.000 V| over the sweep, in percent of 1.000 V
-
-and the reading, the code and the temperature of VREF's maximum. It simulates through
-$SIGNOFF_HEADER (models, corner) and $SIGNOFF_NETLIST (the core, as signoff gives it: the
-schematic, or its extraction once drawn); the other cells and the top are the project's
-schematics. Every temperature point must have the core on, or the bench fails.
-
-The ends of the range are on the grid, and VREF's curvature (about 0.5 uV/C^2 at tt) can
-hide at most 3 uV of its peak between two 5 C points: under 0.02 ppm/C of the box.
-
-The reading takes the configuration's operating point (a transient from power-up). Each
-temperature of the sweep is its own op (option temp, op) by Newton from nodesets of the
-checked reading, then gmin stepping, then ngspice's 2 ns transient op; a point whose op
-fails or is not on is taken instead from the end of a 400 us transient. points_by_transient
-counts the points that either transient gave.
+vref_box_ppm: after one trim at 27 C (read at code 32, micvref.trim's pick), (max - min)
+/ (VREF(27 C) x 165 C); iref_drift_ppm the same for IREF into 0.7 V. Only the core comes
+from $SIGNOFF_NETLIST (schematic or extraction); the other cells are the schematics.
 """
 
 from __future__ import annotations
@@ -65,10 +47,8 @@ def circuit_includes() -> list[str]:
 
 
 def deck(code: int, temps: list[float], nodesets: list[str] = (), settle: bool = False) -> str:
-    """A deck: the corner's header, the cells, the top and the fixture; at each temperature
-    one line 'tcp T VREF IREF I_P |OP1 in| |OP2 in| injection', from an op, or with settle
-    from the end of a 400 us transient. An op deck also writes every node voltage of its
-    last op (op.dat), read for the sweep's nodesets."""
+    """Prints 'tcp T VREF IREF I_P |OP1 in| |OP2 in| injection' at each temperature; an op
+    deck also writes its last op's nodes (op.dat) for the sweep's nodesets."""
     lines = [f"* micvref tc bench: code {code}, operating points at {temps[0]:g}..{temps[-1]:g} C"]
     lines += circuit_includes()
     lines += ["vdd VDD 0 {vdd}", "vpd PD 0 0", f'.include "{ROOT / "benches" / "fixture.spice"}"']
@@ -98,10 +78,8 @@ def deck(code: int, temps: list[float], nodesets: list[str] = (), settle: bool =
 
 
 def ngspice(folder: Path, name: str, text: str, errors_pass: bool = False) -> str:
-    """Run the deck as NAME.sp in the folder and keep its log as NAME.log; a failed run, or an
-    error in the log unless errors_pass, is an error. The log is ngspice's own (-o), where its
-    notes stand in order among the deck's lines (on a pipe its stdout is buffered apart from
-    its stderr); what it printed besides follows."""
+    """The log is ngspice's own (-o): only there do its notes stand in order among the deck's
+    lines (on a pipe its stdout is buffered apart from its stderr)."""
     (folder / f"{name}.sp").write_text(text)
     path = folder / f"{name}.log"
     path.unlink(missing_ok=True)
@@ -117,10 +95,8 @@ def ngspice(folder: Path, name: str, text: str, errors_pass: bool = False) -> st
 
 
 def tagged(log: str, tag: str, width: int, points: int, may_fail: bool = False) -> np.ndarray:
-    """The log's 'tag T v1 .. vwidth' lines, in order, as a table. A failed op prints its
-    temperature with some values missing or NaN: with may_fail such a point comes back all
-    NaN (a point to redo), otherwise it is an error. A value that is not a number, a line with
-    more values than width, and a count of lines other than points are always errors."""
+    """The log's 'tag T v1 .. vwidth' lines as a table. A failed op prints its temperature
+    with values missing or NaN: with may_fail it comes back all NaN (a point to redo)."""
     table = []
     for line in log.splitlines():
         if not line.startswith(tag + " "):
@@ -156,8 +132,7 @@ def by_fallback(log: str, tag: str) -> np.ndarray:
 
 
 def simulate(folder: Path, name: str, text: str, points: int, op_may_fail: bool = False) -> np.ndarray:
-    """The deck's 'tcp' lines as a table (tagged). With op_may_fail, a point whose op failed
-    comes back as NaN, and ngspice's errors of that op are let pass."""
+    """The deck's 'tcp' lines as a table."""
     log = ngspice(folder, name, text, errors_pass=op_may_fail)
     try:
         return tagged(log, "tcp", 6, points, may_fail=op_may_fail)

@@ -1,27 +1,13 @@
 """Generator of blocks/core.spice: the PTAT core of micvref.
 
-The core's long regular parts (R1 with its 64 Kelvin taps, R2, R3 and the 126-switch tap
-tree) are written by this script from the few numbers below; the generated netlist is
-committed. Every resistor is built of one unit res_high_po element (same w, same l,
-separate instances), so the body TC, the head resistance and the sheet corner cancel in
-VREF, which depends only on the unit counts of R3/R1 and R3/R2.
-
     python3 blocks/core_gen.py             # writes blocks/core.spice
     python3 blocks/core_gen.py --ladder    # prints the ladder the hand model predicts
 
-The ladder model (used to choose the sections, checked against ngspice by the block bench
-benches/blocks/core.sp):
-
     VREF(k) = R3 dVbe / R1(k) + (R3/R2) (Vbe0 + VTe ln(R1(32) / R1(k)))
 
-with dVbe = VTe ln 8 the unit-to-array difference at equal currents and Vbe0 the unit's
-Vbe at I_P(32). R1(k) is the resistance from the array's emitters E8 to tap k: a fixed part
-and eight sections; a section is a uniform string of N units shunted by a network of value
-x units, so its taps step by x/(N + x) units each. The sections' steps grow with R1(k)^2,
-which keeps the VREF steps (proportional to the step of 1/R1) within 1.69..1.83 mV at
-every code. The sections were picked by a bounded search over N = 7..10 and shunts of up
-to 15 parallel units plus one series branch, minimising the largest step error against
-1.76 mV with code 32 at 1.000 V.
+dVbe = VTe ln 8 at equal currents; Vbe0 is the unit's Vbe at I_P(32). R1(k) runs from the
+array's emitters E8 to tap k; a section is a string of N units shunted by x units, so its
+taps step by x/(N + x) units.
 """
 
 from __future__ import annotations

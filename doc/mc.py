@@ -1,11 +1,6 @@
 """Writes the README's section on the mismatch runs outside CI (`make mc`).
 
     python3 -m doc.mc [MC_DIR]        # default build/mc
-
-It reads MC_DIR/stamp (commit and start time, written by `make mc`), the runs' spec/values.csv
-(start, tc_tt, tc_ss_cold, tc_ff_hot) and the model bench's parameters at each corner
-(model/spec/model/CORNER/model_params.json), and replaces the part of README.md between the
-two markers.
 """
 
 from __future__ import annotations

@@ -2,12 +2,6 @@
 
     python3 -m doc.readme [RUN_DIR [CORE_RUN_DIR]]
     # defaults build/signoff/micvref and the core's run beside it (build/signoff/core)
-
-It reads the run's spec/values.csv (every figure at every corner) and report.json (the
-status of each row), and replaces the part of README.md between the two markers with a
-table: each row with its limit, the tt value, the worst corner's value and the status,
-under a line that names the run (command, date, commit); then the drawn core's checks,
-area and TC row from the run of signoff/core.toml.
 """
 
 from __future__ import annotations

@@ -1,10 +1,8 @@
 """Layout of the core: python3 layout/core.py [OUT.gds]  (default build/gds/core.gds; the
 net labels for the RC extraction beside it, OUT.labels).
 
-Each string of R1, R2 and R3 runs as serpentine segments of adjacent units joined head to
-head by equal met1 jumpers, so the metal a unit carries in series is the same in all three;
-each tap is sensed at its own unit's head on a wire of its own (net~s) that carries no
-current (Kelvin).
+R1, R2 and R3 have the same met1 jumper per unit, so their metal ratio matches; each tap is
+sensed at its own unit's head on a wire of its own (net~s) that carries no current.
 """
 
 from __future__ import annotations

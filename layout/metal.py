@@ -1,24 +1,12 @@
 """The metal inside R1(k), R2 and R3 of a core netlist: python3 layout/metal.py [NETLIST]
 
-A DC solve of the netlist's resistive network alone: every poly unit at one ideal value
-(UNIT_OHM, the unit's tt value), MOS and pnps open, the metal as extracted. R1(k) is the
-transfer resistance from EB to tap k's sense node (the pin of the level-0 switch on the
-tap's net; EB's own for code 0) with a current into EB and the eight array emitters at
-0 V; R2 is NT to VSS and R3 VREF to VSS (the port nodes). The metal is what the network
-has above the unit counts of blocks/core_gen.py.
-
-Prints, as percentages of one unit:
-  r1_metal_pct       largest metal inside R1(k), over the 64 taps
-  r1_metal_min_pct   smallest (a tap whose metal is shared with the path to EB reads less)
-  r2_metal_pct, r3_metal_pct
-  r1_step_metal_pct  largest change of a tap step's relative size, (dR1/R1) against the
-                     units' (dR1/R1): the VREF step moves by this fraction (VREF steps are
-                     (P + (R3/R2) VT) times the relative step of 1/R1)
-  ratio_metal_pct    R3/R2 against 66 / 81.5: a Vbe-shaped error that the trim cannot take
-A netlist with no tap nets (the schematic) has no metal: all read 0.
-
-As a bench's post script (no argument) it reads $SIGNOFF_DIR/cells.spice, the netlist of
-the core that the run simulated.
+As a post script (no argument) it reads $SIGNOFF_DIR/cells.spice. Every poly unit at
+UNIT_OHM, MOS and pnps open; the metal is what the network has above the unit counts of
+blocks/core_gen.py, in % of one unit. R1(k) is the transfer resistance from EB to tap k's
+sense node (the level-0 switch's pin) with the eight emitters at 0 V; a tap whose metal is
+shared with the path to EB reads less. r1_step_metal_pct: largest change of a tap step's
+dR1/R1, which moves that VREF step by the same fraction. A netlist with no tap nets (the
+schematic) reads 0.
 """
 
 from __future__ import annotations

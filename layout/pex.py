@@ -2,21 +2,9 @@
 (defaults build/extracted/core.spice, Magic's RC netlist from layout/extract.tcl, and
 build/extracted/core_rc.spice, which this script writes).
 
-Magic's RC netlist splits every net into sub-nodes (NET.tN, NET.nN; written NET__tN here)
-joined by metal, via, contact and substrate resistors: over 60,000 resistors, most of them
-a mesh on VSS. A trim sweep on it stalls. Each net keeps the resistance between its device
-pins and ports within TOL, and loses the rest:
-
-* Kept nodes are the device pins, the ports and each net's labelled piece (the benches'
-  probes). Every other node is eliminated exactly (the net's Schur complement onto the kept
-  nodes), then the weakest fill dropped while every pin-to-pin resistance stays within TOL.
-* VSS: only its pins that carry DC current are kept apart; the current-free ones (bulks,
-  gates tied low, dummy units) land on their nearest kept pin.
-* Capacitance: an eliminated node's capacitors move to its nearest kept node; couplings
-  between two nets under KEEP in all go to VSS at both nets, larger ones become one
-  capacitor between the two nets' main nodes.
-* A pnp's collector is the substrate: where Magic gives it a node with no resistor, it
-  lands on VSS's port.
+Magic's NET.tN sub-nodes are written NET__tN. A node with only pins that carry no DC current
+(gates, bulks, dummy units) is not kept: it lands on its net's nearest kept node. A pnp
+collector on no resistor is the substrate and lands on VSS's port.
 """
 
 from __future__ import annotations

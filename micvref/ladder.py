@@ -2,9 +2,6 @@
 
     python3 -m micvref.ladder            # make ladder: runs the trim bench at tt, writes micvref/ladder.csv
     python3 -m micvref.ladder --check DIR  # compares the committed ladder with a trim run's ladder.dat
-
-The trim bench (benches/trim.sp) writes ladder.dat (code, VREF) in its run folder; this
-turns it into the committed code,ratio table that the production procedure reads.
 """
 
 from __future__ import annotations

@@ -1,14 +1,9 @@
-"""The error model of micvref: VREF(T) from the block benches' parameters, and the error
-budget after one trim at 27 C (architecture, Budgets).
+"""The error model of micvref: VREF(T), and the budget after one trim at 27 C.
 
     I_P  = (dVbe + e1) / R1(k),    dVbe = Vbe1 - Vbe8
     Vbe1 = Vbe_unit(I1) + d1(T),   Vbe8 = Vbe_array(I2) + d8(T),   I1 = r I_P, I2 = I_P
     I_N  = (Vbe1 + e2) / R2
     VREF = R3 (m4 I_P + m5 I_N),   IREF = m6 I_P + m7 I_N
-
-A part's d1(T) and d8(T) are curves, sums of the principal components of the seeds' Vbe
-errors over temperature (model bench); so are the errors of any input the bench gives
-curves for. Each other input is one value over temperature, drawn from its 27 C sigma.
 
     python3 -m micvref.model --params build/.../model_params.json   # the budget table
 """

@@ -1,17 +1,10 @@
 """The production trim procedure (product code).
 
-VREF is read once at the default code 32 at 27 C. The design's nominal ladder gives
-VREF(k)/VREF(32) for every code k, so the predicted VREF at code k is
-
-    V_pred(k) = reading * ladder[k]
-
-and the procedure picks the code whose prediction is nearest 1.000 V (a tie goes to the
-lower code). The pick is refused, with no code printed, when the reading is missing, not
-a number, not finite or not positive, or when even the best code leaves the prediction
-more than one local step away from 1.000 V: such a part cannot be corrected (a defect, a
-reading in the wrong unit, an open probe), and no later reading would catch it.
-
     python3 -m micvref.trim 0.9871          # or: make trim VREF=0.9871
+
+The reading is VREF at code 32, 27 C; code k predicts reading x ladder[k], a tie going to
+the lower code. A part whose best code is more than one local step from 1.000 V is refused
+with no code printed: no later reading would catch it.
 """
 
 from __future__ import annotations
@@ -32,10 +25,7 @@ class TrimError(ValueError):
 
 
 def read_ladder(path: Path = LADDER) -> list[float]:
-    """VREF(k)/VREF(32) for k = 0..63 from a 'code,ratio' file; '#' lines are comments.
-
-    Rows may come in any order; every code must appear once, code 32 must be 1, and the
-    ratios must rise with the code (a higher code gives a higher VREF)."""
+    """VREF(k)/VREF(32) for k = 0..63 from a 'code,ratio' file, rows in any order."""
     try:
         text = Path(path).read_text()
     except OSError as exc:
