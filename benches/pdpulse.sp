@@ -8,21 +8,21 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1a) v(xdut.g1b) v(xdut.nt) v(xdut.ea) i(v.xdut.vinj) i(v.xdut.vinje)
+save v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1a) v(xdut.g1b) v(xdut.nt) v(xdut.ea) i(v.xdut.vinj) i(v.xdut.vinje) i(v.xdut.vinjn)
 let vddc = @vdd[dc]
 set vddc = "$&vddc"
 * each from the operating point, PD rising at 10 us with 10 ns edges, to 310 us after it falls
 alter @vpd[pwl] = [ 0 0 10u 0 10.01u $vddc 10.1u $vddc 10.11u 0 ]
 tran 20n 320.1u 0 50n
-wrdata pdpulse_0p1 v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1b)-v(xdut.g1a) v(xdut.nt)-v(xdut.ea) i(v.xdut.vinj)+i(v.xdut.vinje)
+wrdata pdpulse_0p1 v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1b)-v(xdut.g1a) v(xdut.nt)-v(xdut.ea) i(v.xdut.vinj)+i(v.xdut.vinje)+i(v.xdut.vinjn)
 alter @vpd[pwl] = [ 0 0 10u 0 10.01u $vddc 10.5u $vddc 10.51u 0 ]
 tran 20n 320.5u 0 50n
-wrdata pdpulse_0p5 v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1b)-v(xdut.g1a) v(xdut.nt)-v(xdut.ea) i(v.xdut.vinj)+i(v.xdut.vinje)
+wrdata pdpulse_0p5 v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1b)-v(xdut.g1a) v(xdut.nt)-v(xdut.ea) i(v.xdut.vinj)+i(v.xdut.vinje)+i(v.xdut.vinjn)
 alter @vpd[pwl] = [ 0 0 10u 0 10.01u $vddc 12u $vddc 12.01u 0 ]
 tran 20n 322u 0 50n
-wrdata pdpulse_2 v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1b)-v(xdut.g1a) v(xdut.nt)-v(xdut.ea) i(v.xdut.vinj)+i(v.xdut.vinje)
+wrdata pdpulse_2 v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1b)-v(xdut.g1a) v(xdut.nt)-v(xdut.ea) i(v.xdut.vinj)+i(v.xdut.vinje)+i(v.xdut.vinjn)
 alter @vpd[pwl] = [ 0 0 10u 0 10.01u $vddc 60u $vddc 60.01u 0 ]
 tran 20n 370u 0 50n
-wrdata pdpulse_50 v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1b)-v(xdut.g1a) v(xdut.nt)-v(xdut.ea) i(v.xdut.vinj)+i(v.xdut.vinje)
+wrdata pdpulse_50 v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1b)-v(xdut.g1a) v(xdut.nt)-v(xdut.ea) i(v.xdut.vinj)+i(v.xdut.vinje)+i(v.xdut.vinjn)
 .endc
 .end

@@ -5,7 +5,7 @@ vpd PD 0 0
 .include fixture.spice
 .control
 set num_threads=1
-save v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1a) v(xdut.g1b) v(xdut.nt) v(xdut.ea) i(v.xdut.vinj) i(v.xdut.vinje)
+save v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1a) v(xdut.g1b) v(xdut.nt) v(xdut.ea) i(v.xdut.vinj) i(v.xdut.vinje) i(v.xdut.vinjn)
 * made before the first analysis: stays visible in every later plot
 let vop = vector(2)
 set started = 1
@@ -58,7 +58,7 @@ foreach code 0 32
     let vopk = vop[k]
     let vend_mv = v(vref)[n]*1e3
     let err_pct = 100*abs(v(vref)[n]/vopk - 1)
-    let inj_na = (i(v.xdut.vinj)[n] + i(v.xdut.vinje)[n])*1e9
+    let inj_na = (i(v.xdut.vinj)[n] + i(v.xdut.vinje)[n] + i(v.xdut.vinjn)[n])*1e9
     let inj_pct = inj_na*1e-7/i(v.xdut.vcore)[n]
     echo "vend_mv_c$code$rname = $&vend_mv"
     echo "inj_na_c$code$rname = $&inj_na"

@@ -8,12 +8,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1a) v(xdut.g1b) v(xdut.nt) v(xdut.ea) i(v.xdut.vinj) i(v.xdut.vinje)
+save v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1a) v(xdut.g1b) v(xdut.nt) v(xdut.ea) i(v.xdut.vinj) i(v.xdut.vinje) i(v.xdut.vinjn)
 * PD's op: 300 us of power-up with PD high. t_pd_us depends on that time (leakage-held nodes
 * still move): 100 us, or a settled op by Newton, moved it by 1.4 to 3.6 us.
 optran 0 0 0 50n 300u 10u
 tran 20n 410u 0 50n
-wrdata wake_pd v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1b)-v(xdut.g1a) v(xdut.nt)-v(xdut.ea) i(v.xdut.vinj)+i(v.xdut.vinje)
+wrdata wake_pd v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1b)-v(xdut.g1a) v(xdut.nt)-v(xdut.ea) i(v.xdut.vinj)+i(v.xdut.vinje)+i(v.xdut.vinjn)
 let vddc = v(vdd)[0]
 set vddc = "$&vddc"
 * On the ramps IREF's termination follows VDD up to 0.7 V. A fixed 0.7 V with VDD at 0
@@ -31,11 +31,11 @@ alter viref dc = 0
 alter @vdd[pwl] = [ 0 0 10u 0 11u $vddc ]
 alter @viref[pwl] = [ 0 0 10u 0 $t07u 0.7 ]
 tran 20n 410u 0 50n
-wrdata wake_ramp1u v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1b)-v(xdut.g1a) v(xdut.nt)-v(xdut.ea) i(v.xdut.vinj)+i(v.xdut.vinje)
+wrdata wake_ramp1u v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1b)-v(xdut.g1a) v(xdut.nt)-v(xdut.ea) i(v.xdut.vinj)+i(v.xdut.vinje)+i(v.xdut.vinjn)
 alter @vdd[pwl] = [ 0 0 10u 0 1.01m $vddc ]
 alter @viref[pwl] = [ 0 0 10u 0 $t07m 0.7 ]
 * at most 200 ns steps: t_ramp1m_us and ramp1m_err_mv within 0.5 uV of those with 50 ns
 tran 20n 1.41m 0 200n
-wrdata wake_ramp1m v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1b)-v(xdut.g1a) v(xdut.nt)-v(xdut.ea) i(v.xdut.vinj)+i(v.xdut.vinje)
+wrdata wake_ramp1m v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1b)-v(xdut.g1a) v(xdut.nt)-v(xdut.ea) i(v.xdut.vinj)+i(v.xdut.vinje)+i(v.xdut.vinjn)
 .endc
 .end

@@ -16,7 +16,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1a) v(xdut.g1b) v(xdut.nt) v(xdut.ea) i(v.xdut.vinj) i(v.xdut.vinje) v(xdut.gp) v(xdut.x1) v(xdut.gn)
+save v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1a) v(xdut.g1b) v(xdut.nt) v(xdut.ea) i(v.xdut.vinj) i(v.xdut.vinje) i(v.xdut.vinjn) v(xdut.gp) v(xdut.x1) v(xdut.gn)
 tran 20n 350u 0 50n
 meas tran gp_held find v(xdut.gp) at=29u
 meas tran x1_held find v(xdut.x1) at=29u
@@ -26,6 +26,6 @@ if (abs(gp_held - vddc) gt 0.02) | (abs(x1_held) gt 0.02) | (abs(gn_held - 0.30)
   echo "error: the switches did not hold the state: GP $&gp_held V, X $&x1_held V, GN $&gn_held V"
   quit
 end
-wrdata wound v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1b)-v(xdut.g1a) v(xdut.nt)-v(xdut.ea) i(v.xdut.vinj)+i(v.xdut.vinje)
+wrdata wound v(vref) v(vdd) i(v.xdut.vcore) v(xdut.g1b)-v(xdut.g1a) v(xdut.nt)-v(xdut.ea) i(v.xdut.vinj)+i(v.xdut.vinje)+i(v.xdut.vinjn)
 .endc
 .end

@@ -33,7 +33,7 @@ xst VDD VSS PD PDB VREF NB NBT VC IB INJ INJE INJN X1 GP GN starter
 * and the current it sources into EA (i(vinje) > 0 while it pushes)
 vinj GP INJ 0
 vinje INJE EA 0
-* and the current it sinks from GN (about an eighth of i(vinj))
+* and the current it sinks from GN (the GN pull)
 vinjn GN INJN 0
 
 * ESTIMATE: wire loads of the nets between the cells that are not drawn. The core's nets
