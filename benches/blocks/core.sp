@@ -1,38 +1,8 @@
 * blk_core: the PTAT core alone with ideal loops: trim ladder, tap tree, capacitances, TC
-*
-* Stand-ins (bench only): the mirror's copies are ideal current sources, I_P into EA and
-* EB, I_N into NT, I_P + I_N into VREF (unity copies). The control block plays the ideal
-* op-amps: it solves I_P so that V(G1A) = V(G1B) (OP1: the selected tap at V(EA)) and I_N
-* so that V(NT) = V(EA) (OP2), by Newton passes on the two currents, to under 1 uV. Fixed
-* sources, not a behavioural loop in the matrix, so the operating point cannot fall into
-* the all-off state. As in the top, TAPO is wired to G1B and EAR to G1A. OP1's pair has its
-* drains at 0.9 V and an ideal 1 uA tail out of S1.
-*
-* A second copy of the core (xcc), all pins held by sources, gives the capacitance the tree
-* presents at TAPO, the chain at EAR and the pair at G1B, one at a time (ac, 100 kHz).
-*
-* Prints, at the corner's process and supply:
-*   at 27 C: vref32_mv (code 32), step_max_mv, step_min_mv, vref_lo_mv, vref_hi_mv,
-*     sum_up_mv (code 32 to 63), sum_dn_mv (code 0 to 32), ip32_ua, in32_ua, the 64-code
-*     ladder ("ladder CODE MV" lines); at code 32: vgs_pair_mv (V(G1A) - V(S1) with 0.5 uA
-*     a side). No device probes: the drawn core's devices are renumbered in its extraction.
-*   at the corner's temperature: tree_kohm (largest over the 64 codes, TAPO to the selected
-*     tap, from an ac test current at 10 Hz, gates at 0 / VDD as in use), chain_kohm (EA to
-*     EAR), c_tapo_ff (the tree at TAPO, its far end at an ac ground), c_ear_ff (the chain
-*     at EAR, likewise), c_g1b_ff (one side of the pair at its gate, source and drains held),
-*     c_vref_ff and c_nt_ff (VREF and NT, the R3 and R2 strings with their parasitics and
-*     the leakage replica; -Im(Y)/omega at 100 kHz)
-*   code 32, -40 to 125 C ("tc T MV" lines): box_ppm ((max - min) / (VREF(27) 165 C)), tzero_c
-*     (temperature of VREF's maximum), vref_m40_mv, vref_125_mv
-* and from its post script (layout/metal.py, a DC solve of the resistors of the core netlist
-* in the run folder, cells.spice, every poly unit at 3.21 kOhm): r1_metal_pct, r2_metal_pct,
-* r3_metal_pct (the largest metal inside R1(k) over the taps, R2 and R3, in % of one unit),
-* r1_step_metal_pct (the largest change of a tap step's dR1/R1 by the metal) and
-* ratio_metal_pct (R3/R2 against 66/81.5); all 0 on the schematic
 .include ../../blocks/core.spice
 
 vdd VDD 0 {vdd}
-* trim pins, static CMOS levels; the control block alters them per code (code 32 first)
+* trim pins, code 32
 vt0 TRIM0 0 dc 0
 vt1 TRIM1 0 dc 0
 vt2 TRIM2 0 dc 0
@@ -40,26 +10,25 @@ vt3 TRIM3 0 dc 0
 vt4 TRIM4 0 dc 0
 vt5 TRIM5 0 dc {vdd}
 
+* TAPO on G1B, EAR on G1A, as in the top
 xcore VDD 0 EA EB NT VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 G1B G1A G1A G1B D1A D1B S1 core
 
-* the mirror's copies (values set by the control block)
+* the mirror's copies, unity, set by the control block
 ipa 0 EA dc 2u
 ipb 0 EB dc 2u
 in 0 NT dc 2.7u
 isum 0 VREF dc 4.7u
 
-* OP1's pair operating point: drains at 0.9 V, 1 uA tail
+* OP1's pair: drains, tail
 vd1a D1A 0 0.9
 vd1b D1B 0 0.9
 itail S1 0 1u
 
-* ac test currents into TAPO (= G1B) and EAR (= G1A), for the tree's and the chain's
-* resistance; zero but in their own ac runs
+* ac test currents for the tree's and the chain's resistance
 itree 0 G1B dc 0 ac 0
 ichain 0 G1A dc 0 ac 0
 
-* the capacitance copy: every pin held near its operating point; the ac source on one of
-* TAPO, EAR, G1B at a time, the current through it read
+* capacitance copy, pins held near the operating point
 xcc VDD 0 cEA cEB cNT cVREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 cTAPO cEAR cG1A cG1B D1A D1B cS1 core
 vcea cEA 0 0.698
 vceb cEB 0 0.705
@@ -71,14 +40,13 @@ vcg1a cG1A 0 dc 0.698
 vcg1b cG1B 0 dc 0.698 ac 0
 vcs1 cS1 0 0.25
 
-* the corner's temperature as a node voltage
+* the corner's temperature, for the control block
 btemp tnode 0 v = temper
 
 .control
 set num_threads=1
-* the ideal loops are solved by Newton passes on fixed sources, one op each
 .include default_op.ctl
-* tight tolerances: the ladder steps are read to 0.01 mV
+* the ladder steps are read to 0.01 mV
 option reltol=1e-6 vntol=1e-8
 * vectors made before the first analysis live in the const plot and stay visible in
 * every later plot
@@ -136,7 +104,7 @@ let tzero_c = 0
 let vref_m40_mv = 0
 let vref_125_mv = 0
 
-* save only the nodes the figures need; plots are destroyed after each point
+* no device probes: the core's extraction renumbers its devices
 save v(g1a) v(g1b) v(ea) v(eb) v(nt) v(vref) v(vdd) v(tnode) v(xcore.e8) i(vctapo) i(vcear) i(vcg1b) i(vcvref) i(vcnt) v(s1)
 save v(xcore.tap01) v(xcore.tap02) v(xcore.tap03) v(xcore.tap04) v(xcore.tap05) v(xcore.tap06) v(xcore.tap07) v(xcore.tap08)
 save v(xcore.tap09) v(xcore.tap10) v(xcore.tap11) v(xcore.tap12) v(xcore.tap13) v(xcore.tap14) v(xcore.tap15) v(xcore.tap16)
@@ -148,6 +116,8 @@ save v(xcore.tap49) v(xcore.tap50) v(xcore.tap51) v(xcore.tap52) v(xcore.tap53) 
 save v(xcore.tap57) v(xcore.tap58) v(xcore.tap59) v(xcore.tap60) v(xcore.tap61) v(xcore.tap62) v(xcore.tap63)
 
 * ---- operating point at the corner's temperature, code 32
+* ideal op-amps: Newton passes on fixed sources, I_P to V(G1A) = V(G1B), I_N to
+* V(NT) = V(EA); no behavioural loop in the matrix, so no all-off state to fall into
 op
 let tcor = v(tnode)
 let vddv = v(vdd)
@@ -248,10 +218,11 @@ echo "sum_up_mv = $&sum_up_mv"
 echo "sum_dn_mv = $&sum_dn_mv"
 echo "ip32_ua = $&ip32_ua"
 echo "in32_ua = $&in32_ua"
+* the pair's Vgs at 0.5 uA a side
 let vgs_pair_mv = (vea32 - vs1_32)*1e3
 echo "vgs_pair_mv = $&vgs_pair_mv"
 
-* ---- tap tree: at the corner's temperature, every code, 1 A ac into TAPO at 10 Hz
+* ---- tap tree, TAPO to the selected tap, every code, corner's temperature
 option temp=$&tcor
 alter itree ac = 1
 let k = 0
@@ -313,8 +284,8 @@ ac lin 1 10 10
 let chain_kohm = mag(v(g1a) - v(ea))/1e3
 alter ichain ac = 0
 echo "chain_kohm = $&chain_kohm"
-* capacitances on the copy at code 0, whose tap is EB, held by a source: the tree's path
-* ends at an ac ground, as the chain's does at EA. 100 kHz: C = -Im(I)/(2 pi f)
+* capacitances at code 0: the copy's tap is EB, held, so the tree ends at an ac ground
+* as the chain does at EA
 alter vt0 dc = 0
 alter vt1 dc = 0
 alter vt2 dc = 0
@@ -347,8 +318,7 @@ echo "c_tapo_ff = $&c_tapo_ff"
 echo "c_ear_ff = $&c_ear_ff"
 echo "c_g1b_ff = $&c_g1b_ff"
 
-* ---- temperature sweep at code 32, -40 to 125 C, 5 C steps (the maximum refined by a
-* parabola through the three highest points)
+* ---- temperature sweep, code 32
 alter vt0 dc = 0
 alter vt1 dc = 0
 alter vt2 dc = 0
@@ -404,6 +374,7 @@ if imax < 1 or imax > 32
   echo "ERROR: VREF has its maximum at an end of the range"
   quit 1
 end
+* maximum refined by a parabola through the three highest points
 let ya = vt[imax-1]
 let yb = vt[imax]
 let yc = vt[imax+1]

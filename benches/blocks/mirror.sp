@@ -1,10 +1,4 @@
 * micvref block bench: mirror (copy ratios, headroom at VREF = 1.06 V, small-signal figures)
-* The mirror and the starter with stand-ins for the core and the op-amps. Prints:
-*   ip_ua in_ua iref_ua vref_mv, the copy ratios, vc_v, vds_src_mv, iq_starter_ua,
-*   headroom_min_mv (smallest Vds - Vdsat over the 16 mirror devices with VREF set to 1.06 V by
-*   R1, IREF at 0.2 V, 0.7 V and VDD - 0.5 V) and its device, the same for the IREF branches
-*   alone at VDD - 0.5 V (headroom_iref_hi_mv, and each device's), rout_vref_kohm, rout_iref_mohm,
-*   c_gp_pf, c_gn_pf, c_vc_pf (the mirror's input capacitance at each gate line).
 .include ../../blocks/mirror.spice
 .include ../../blocks/starter.spice
 
@@ -20,7 +14,7 @@ vcore EAM EA 0
 * no OP1 here: the driver hold's X pin on a stand-in node
 rxs XS vdds 1g
 xst vdds 0 PD PDB VREF NB NBT VC IB INJ INJE GN XS GP GN starter
-* the starter's EA injection, through an ammeter
+* ammeter: the starter's EA injection
 vinje INJE EA 0
 * ammeter: injection, the current INJ sinks from GP
 vinj GP INJ 0
@@ -42,14 +36,14 @@ vnt NT NTR 0
 xr2 NTR 0 0 sky130_fd_pr__res_high_po w=1.41 l={r2l}
 xr3 VREF 0 0 sky130_fd_pr__res_high_po w=1.41 l={r3l}
 cl VREF 0 10p
-* IREF into a termination (0.7 V; the headroom part also sets 0.2 V and VDD - 0.5 V)
+* IREF's termination
 viref IREF 0 0.7
 
 * ---- stand-in op-amps: 80 dB, one pole (OP1 100 Hz, OP2 10 Hz: the NTAT loop has gm3 R2 of
-* about 7 in it and the NT pole near 2 MHz), slew 1 V/us, output current limited. Off (output
-* pulled to VDD with ioff) while both inputs are below 0.4 V, as an lvt pair with its tail is,
-* so the all-off state is an equilibrium the starter must break. OP1's output is a class-A
-* PMOS stage: sources up to isrc1, sinks up to isnk1.
+* about 7 in it and the NT pole near 2 MHz), slew 1 V/us, output current limited
+* off, output pulled to VDD, while both inputs are below 0.4 V, as an lvt pair with its tail
+* is: the all-off state is an equilibrium the starter must break
+* OP1's output a class-A PMOS stage
 .param a0=1e4 tau1=1.59e-3 tau2=15.9e-3 sr=1e6 isrc1=20u isnk1=5u imax2=5u ioff=5u rout=1k cx=1p
 * OP1: GP rises with V(TAP) - V(EA)
 bs1 s1 0 v = 0.5*(1+tanh((max(v(EB),v(EA))-0.4)/0.02))
@@ -76,8 +70,7 @@ cw_gp GP 0 40f
 cw_gn GN 0 40f
 cw_vc VC 0 30f
 
-* ---- copy 2 of the mirror for its input capacitance: gates and outputs held by sources at the
-* operating point (set from the first op), one gate line driven with ac 1 at a time
+* ---- copy 2 of the mirror for its input capacitance, pins held at the operating point
 xmir2 vdd 0 PD PDB GP2 GN2 VC2 EA2 EB2 NT2 VREF2 IREF2 IB2 IBN2 mirror
 vibn2 IBN2 0 0.6
 vgp2 GP2 0 dc 0 ac 0
@@ -89,7 +82,7 @@ vnt2 NT2 0 0
 vvr2 VREF2 0 0
 vir2 IREF2 0 0.7
 vib2 IB2 0 0
-* ac probes for the output resistances (0 at DC)
+* ac probe for VREF's output resistance
 iacv 0 VREF dc 0 ac 0
 
 .control
@@ -153,7 +146,7 @@ echo "iq_starter_ua = $&iq_starter_ua"
 echo "iq_bias_ua = $&iq_bias_ua"
 echo "inj_na = $&inj_na"
 
-* ---- input capacitance of the mirror at GP, GN, VC (copy 2 at the operating point)
+* ---- input capacitance at GP, GN, VC
 let x = v(GP)
 alter vgp2 dc = $&x
 let x = v(GN)
@@ -198,7 +191,8 @@ let rout_iref_mohm = 1/abs(i(viref))*1e-6
 alter viref acmag = 0
 echo "rout_iref_mohm = $&rout_iref_mohm"
 
-* ---- headroom with VREF = 1.06 V (the highest code): R1 shortened until VREF = 1.06 V
+* ---- headroom with VREF = 1.06 V (the highest code) by a shorter R1; IREF at 0.7 V, 0.2 V,
+* VDD - 0.5 V
 set r1v = 115.8
 repeat 3
   op

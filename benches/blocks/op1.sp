@@ -1,64 +1,33 @@
 op1 block bench: OP1 with a copy of its pair in a closed PTAT loop of stand-ins
-* Stand-ins (bench only): pfet_01v8 MP1/MP2 W12 L4 from GP (2 uA each at tt, gm about
-* 24 uS) into kit pnp Q1 (EA) and into R1 = 27 kOhm plus 8 kit pnps (EB is the tap);
-* CGP loads GP to the planned mirror gate capacitance (12 pF; 8 and 20 pF with
-* --at cgp=...); 30 kOhm tap tree and replica chain in front of the pair's gates; the NBT
-* diode fed by a current source (0.25 uA, inbt for the +-50 % cases).
-* The pair: a copy of the core's quad, four separate nfet_01v8_lvt. The core plans
-* W12 L24, but the kit's bins end at L = 20 um (L = 24 has no model), so the bench
-* uses the same area as W14.4 L20.
-* Loop broken at OUT by the probe pair vlp (series, 0 V) and ilp (shunt, 0 A), as in
-* the top: Tv = -v(outo)/v(gp) from the voltage run, Ti = i(vlp)/(1 - i(vlp)) from the
-* current run, T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection, Tian's
-* method), exact for the loop in place.
-* Figures:
-*   gain_db       OP1 open-loop gain at 1 mHz, v(outo)/(v(g1b) - v(g1a)) in the voltage run
-*   vds_vdsat_mv  the pair's Vds - Vdsat (worse side); at vdd = 1.62 V (ss_cold) the
-*                 bench lifts the pair's common mode to 0.82 V with vcm (DR2 case)
-*   tail_vds_vdsat_mv  the tail's margin (saturated at ff_hot, inputs 0.51 V)
-*   vos_sys_uv    V(G1B) - V(G1A) in the closed loop, no mismatch
-*   iq_ua         OP1's supply current, the pair's included
-*   sink_ua       the output sink's current (from NBT, DR5)
-*   pm_deg, fc_khz  phase margin and crossover of the PTAT loop
-*   beta_db       feedback factor GP -> G1B - G1A at 1 mHz
-*   icore_ua, vgp_v, vin_v  operating point: core current, GP, the pair's common mode
-*   ramp_vin_uv  supply ramp: VDD 1.62 -> 1.98 V at 1980 V/s later in the transient;
-*                change of V(G1B) - V(G1A) against its static value at the same VDD
-*                (interpolated between the settled values before and after the ramp)
-*   ramp_err_mv  the same at VREF, times R3/R1 = 8.4 (calculated from ramp_vin_uv)
-*   wake_us      PD release of the stand-in loop (transient, at {vdd}): 10-50 us power-down
-*                (NBT at 0, GP pulled to VDD through 1 kOhm, bench
-*                starter off), then release; last instant the core current is outside
-*                0.1 % of its final value, from release (indicative: 40 us of PD, not
-*                the leakage-settled state of a long one)
 .include ../../blocks/op1.spice
 
+* GP's planned mirror gate load
 .param cgp=12p
 .param inbt=0.25u
 
-* supplies: OP1 has its own ammeter; the supply ramps in the transient only
+* supply, ramped in the transient only
 vdd  vdd 0 dc {vdd} pwl(0 {vdd} 260u {vdd} 261u 1.62 280u 1.62 {280u+0.36/1980} 1.98 600u 1.98)
-* power-down control for the wake-up test: 1 from 10 us to 50 us
+* PD for the wake-up test
 vpd  pd 0 dc 0 pwl(0 0 10u 0 10.1u 1 50u 1 50.1u 0)
 spd  vdd gp pd 0 swpd
 .model swpd sw vt=0.5 vh=0.01 ron=1k roff=1e12
+* OP1's ammeter
 vop  vdd vdda 0
 
-* bias diodes (ideal current sources into the starter's planned diodes)
+* bias: ideal sources into the starter's planned diodes
 xdnbt nbt nbt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 inbt  vdd nbt dc {inbt} pwl(0 {inbt} 10u {inbt} 10.1u 0 50u 0 50.1u {inbt})
-* OP1's output-sink bias: the mirror's NTAT copy (IBN, 1.5 uA) as an ideal source; PDB
-* low in the same power-down window
+* IBN (OP1's sink bias), PDB
 inbn  vdd nbn dc 1.5u pwl(0 1.5u 10u 1.5u 10.1u 0 50u 0 50.1u 1.5u)
 vpdb  pdbb 0 dc {vdd} pwl(0 {vdd} 10u {vdd} 10.1u 0 50u 0 50.1u {vdd})
 
 * OP1 under test
 xop1 vdda 0 nbt nbn pdbb d1a d1b s1 outo x op1
-* loop probe: V(gp) = V(outo) + vlp; ilp injects into gp
+* loop probe, series vlp and shunt ilp, as in the top
 vlp  gp outo dc 0 ac 1
 ilp  0 gp dc 0 ac 0
 
-* OP1's pair (copy of the core's quad)
+* OP1's pair, a copy of the core's quad at its area (W12 L24): the kit has no model past L 20 u
 xm1a1 d1a g1a s1 0 sky130_fd_pr__nfet_01v8_lvt w=14.4 l=20 ad=4.176 as=4.176 pd=29.38 ps=29.38
 xm1a2 d1a g1a s1 0 sky130_fd_pr__nfet_01v8_lvt w=14.4 l=20 ad=4.176 as=4.176 pd=29.38 ps=29.38
 xm1b1 d1b g1b s1 0 sky130_fd_pr__nfet_01v8_lvt w=14.4 l=20 ad=4.176 as=4.176 pd=29.38 ps=29.38
@@ -87,15 +56,14 @@ xq6 0 0 ebb sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq7 0 0 ebb sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq8 0 0 ebb sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq9 0 0 ebb sky130_fd_pr__pnp_05v5_W3p40L3p40
-* tap tree (tap = EB) and its replica chain, 30 kOhm each; vcm lifts both gates
-* by the same amount (0 V unless the ss_cold case sets it)
+* tap tree (tap = EB) and replica chain; vcm: the ss_cold common-mode lift
 rtap eb  g1bx 30k
 rrep ea  g1ax 30k
 vcmb g1b g1bx 0
 vcma g1a g1ax 0
 
-* bench starter: pulls GP down (5 uA) while the core current is below about 0.3 uA;
-* at 2 uA it sinks 5u*exp(-20), about 10 fA (removes the zero-current state); off in PD
+* bench starter against the zero-current state: 5 uA on GP below about 0.3 uA of core
+* current, about 10 fA at 2 uA
 bst gp 0 i = 5u*exp(-max(i(vcore),0)/100n)*(v(pd) < 0.5 ? 1 : 0)
 
 .nodeset v(gp)={vdd-1.15} v(ea)=0.65 v(eb)=0.7 v(g1a)=0.65 v(g1b)=0.65 v(s1)=0.25
@@ -136,18 +104,22 @@ let q = (@m.xop1.xmt1.msky130_fd_pr__nfet_01v8[vds] - @m.xop1.xmt1.msky130_fd_pr
 set s_tail = "$&q"
 let q = (v(g1b) - v(g1a))*1e6
 set s_vos = "$&q"
+* iq includes the pair's current
 let q = i(vop)*1e6
 set s_iq = "$&q"
+* sink: six units
 let q = 6*@m.xop1.xmk1.msky130_fd_pr__nfet_01v8[id]*1e6
 set s_sink = "$&q"
 let q = icore*1e6
 set s_icore = "$&q"
 let q = v(gp)
 set s_vgp = "$&q"
+* vin: the pair's common mode
 let q = v(g1a)
 set s_vin = "$&q"
 * drop the op plots so that the two ac runs are ac1 and ac2
 destroy all
+* loop gain by Tian's method (Middlebrook's double injection): voltage run, then current run
 ac dec 20 1m 100meg
 let tv = -v(outo)/v(gp)
 let av = v(outo)/(v(g1b)-v(g1a))
@@ -176,20 +148,25 @@ let fck = fc/1e3
 set s_pm = "$&pm"
 set s_fc = "$&fck"
 set s_t0 = "$&t0"
-* wake-up and supply-ramp transient
+* wake-up, supply ramp
 tran 0.1u 640u 0 0.1u
 let ic = i(vcore)
 meas tran icf avg ic from=230u to=255u
 let dev = abs(ic/icf - 1)
+* wake: last instant outside 0.1 % of the final core current; indicative, 40 us of PD
+* is not a long power-down's leakage-settled state
 meas tran tw when dev=0.001 fall=last from=50.1u to=258u
 let q = (tw - 50.1u)*1e6
 set s_wake = "$&q"
+* ramp: mid-ramp value against the static one there, the mean of the settled values
+* before and after
 let vi = v(g1b) - v(g1a)
 meas tran va avg vi from=270u to=279u
 meas tran vb avg vi from=580u to=600u
 meas tran vm find vi at={280u+0.18/1980}
 let q = (vm - (va + vb)/2)*1e6
 set s_rvin = "$&q"
+* at VREF: times R3/R1 = 8.4
 let q = abs(vm - (va + vb)/2)*8.4*1e3
 set s_ramp = "$&q"
 if $ok > 0

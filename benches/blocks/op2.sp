@@ -1,40 +1,17 @@
 op2 block bench: OP2 in its NTAT loop with stand-ins
-* Stand-ins (bench only): MP3 a pfet_01v8 W14 L4 from GN into NT (2.4 uA at tt, gm about
-* 25 uS); R2 = 290 kOhm and 0.2 pF from NT to VSS (plus the top's 30 fF); CGN loads GN to
-* the planned gate capacitance of MP3, MP5, MP7 (10 pF; 6 and 15 pF with --at cgn=...);
-* EA a kit pnp on an ideal 2 uA (a Vbe-like voltage at every corner, 13 kOhm);
-* NB an ideal nfet_01v8 W4 L4 diode on a PTAT source, 1.0 uA x T/300.15 K.
-* Loop broken at OUT by vlp (series, 0 V) and ilp (shunt, 0 A), as in the top:
-* Tv = -v(gno)/v(gn), Ti = i(vlp)/(1 - i(vlp)), T = (Tv Ti - 1)/(Tv + Ti + 2)
-* (Middlebrook's double injection, Tian's method).
-* Figures:
-*   gain_db      OP2 open-loop gain at 1 mHz, v(gno)/(v(nt) - v(ea)) in the voltage run
-*   vos_sys_uv   V(NT) - V(EA) in the closed loop, no mismatch
-*   iq_ua        OP2's supply current
-*   pm_deg, fc_khz  phase margin and crossover of the NTAT loop
-*   wake_us      PD release of the NTAT loop (transient, at {vdd}): 10-50 us power-down (NB
-*                at 0, GN pulled to VDD through 1 kOhm), then release; last instant MP3's
-*                current is outside 0.1 % of its final value, from release (indicative:
-*                EA stays up and NB returns at once, which the top does not give)
-*   ramp_err_mv  by transient: VDD ramps 1.62 -> 1.98 V at 1980 V/s; the
-*                change of MP3's current against its static value at the same VDD
-*                (interpolated between the settled values before and after the ramp),
-*                times R3 = 227 kOhm (MP5 copies MP3 into VREF)
-*   slew_vus     GN's falling slew rate (after PD release GN falls from VDD), measured on
-*                a second OP2 (xop2s, own supply at {vdd}) in open loop with CGN at its
-*                output: NT held at 0.7 V, INN stepped from 0.6 V to 0.8 V (the tail fully steered)
-*   ignt_ua, vnt_v, vgn_v  operating point: MP3's current, NT, GN
 .include ../../blocks/op2.spice
 
+* GN's planned gate load (MP3, MP5, MP7)
 .param cgn=10p
 
 
-* supply, ramped in the transient only (the op and ac runs see {vdd})
+* supply, ramped in the transient only
 vdd  vdd 0 dc {vdd} pwl(0 {vdd} 260u {vdd} 261u 1.62 280u 1.62 {280u+0.36/1980} 1.98 600u 1.98)
-* power-down control for the wake-up test: 1 from 10 us to 50 us
+* PD for the wake-up test
 vpd  pd 0 dc 0 pwl(0 0 10u 0 10.1u 1 50u 1 50.1u 0)
 spd  vdd gn pd 0 swpd
 .model swpd sw vt=0.5 vh=0.01 ron=1k roff=1e12
+* OP2's ammeter
 vop  vdd vdda 0
 
 * NB: ideal PTAT current into the starter's planned diode
@@ -48,7 +25,7 @@ cwea ea 0 30f
 
 * OP2 under test
 xop2 vdda 0 nb ea nt gno op2
-* loop probe: V(gn) = V(gno) + vlp; ilp injects into gn
+* loop probe, series vlp and shunt ilp, as in the top
 vlp  gn gno dc 0 ac 1
 ilp  0 gn dc 0 ac 0
 
@@ -61,7 +38,7 @@ cwnt nt 0 30f
 cgn  gn vdd {cgn}
 cwgn gn 0 40f
 
-* slew test: a second OP2 in open loop driving CGN (its own supply and MP3/R2 load)
+* slew test: a second OP2 in open loop into CGN; the input step steers the tail fully
 vdds vdds 0 {vdd}
 xop2s vdds 0 nb ins nts gns op2
 vnts nts 0 0.7
@@ -93,6 +70,7 @@ set s_vnt = "$&q"
 let q = v(gn)
 set s_vgn = "$&q"
 destroy all
+* loop gain by Tian's method (Middlebrook's double injection): voltage run, then current run
 ac dec 20 1m 100meg
 let tv = -v(gno)/v(gn)
 let av = v(gno)/(v(nt)-v(ea))
@@ -117,20 +95,26 @@ let fck = fc/1e3
 set s_pm = "$&pm"
 set s_fc = "$&fck"
 set s_t0 = "$&t0"
-* wake-up, supply-ramp and slew transient
+* wake-up, supply ramp, slew
 tran 0.1u 650u 0 0.1u
 let ir = i(vi3)
 meas tran irf avg ir from=230u to=255u
 let dev = abs(ir/irf - 1)
+* wake: last instant outside 0.1 % of MP3's final current; indicative, as EA stays up
+* and NB returns at once, which the top does not give
 meas tran tw when dev=0.001 fall=last from=50.1u to=258u
 let q = (tw - 50.1u)*1e6
 set s_wake = "$&q"
+* ramp: mid-ramp current against the static one there, the mean of the settled values
+* before and after
 meas tran ia avg ir from=270u to=279u
 meas tran ib avg ir from=580u to=600u
 meas tran im find ir at={280u+0.18/1980}
 let dir = im - (ia + ib)/2
+* at VREF: times R3 = 227 kOhm (MP5 copies MP3)
 let q = abs(dir)*227k*1e3
 set s_ramp = "$&q"
+* GN's falling slew
 let vg = v(gns)
 meas tran g0 find vg at=609u
 let g1 = g0 - 0.2

@@ -1,13 +1,4 @@
-* micvref block bench: starter (start-up from PD release and from a 1 us supply ramp, quiescent
-* current, power-down current). Three copies of the same test circuit (mirror, starter, stand-in
-* core and op-amps) in one transient:
-*   A: supply settled, PD falls at 5 us;   B: PD low, VDD ramps 0 -> vdd in 1 us;
-*   C: starts on (operating point), PD rises at 5 us (power-down current, IREF off).
-* The op-amp stand-ins are the mirror bench's: OP1 sources up to 20 uA when active, pulls GP
-* up with 5 uA when both its inputs are below 0.4 V (the all-off state the starter must break).
-* Each runs 305 us past its event. Prints iq_starter_ua, iq_bias_ua, vref_op_mv, t_start_pd_us,
-* t_start_ramp_us, t_start_us (last instant outside +-1 % of final), started (1 if both end within 1 % of the operating VREF and the
-* injection is below 1 % of the core current), inj_final_na, inj_max_ua, ipd_na, iref_pd_na.
+* micvref block bench: starter (start-up from PD release and a 1 us ramp, quiescent and power-down current)
 .include ../../blocks/mirror.spice
 .include ../../blocks/starter.spice
 
@@ -20,7 +11,7 @@ vcore EAM EA 0
 * no OP1 here: the driver hold's X pin on a stand-in node
 rxs XS VDDS 1g
 xst VDDS 0 PD PDB VREF NB NBT VC IB INJ INJE GN XS GP GN starter
-* the starter's EA injection, through an ammeter
+* ammeter: the starter's EA injection
 vinje INJE EA 0
 vinj GP INJ 0
 * ---- stand-in core: kit pnps (Q1 unit at EA, Q2..Q9 eight units), R1, R2, R3 of the kit's
@@ -40,14 +31,14 @@ vnt NT NTR 0
 xr2 NTR 0 0 sky130_fd_pr__res_high_po w=1.41 l={r2l}
 xr3 VREF 0 0 sky130_fd_pr__res_high_po w=1.41 l={r3l}
 cl VREF 0 10p
-* IREF into a termination (0.7 V; the headroom part also sets 0.2 V and VDD - 0.5 V)
+* IREF's termination
 viref IREF 0 0.7
 
 * ---- stand-in op-amps: 80 dB, one pole (OP1 100 Hz, OP2 10 Hz: the NTAT loop has gm3 R2 of
-* about 7 in it and the NT pole near 2 MHz), slew 1 V/us, output current limited. Off (output
-* pulled to VDD with ioff) while both inputs are below 0.4 V, as an lvt pair with its tail is,
-* so the all-off state is an equilibrium the starter must break. OP1's output is a class-A
-* PMOS stage: sources up to isrc1, sinks up to isnk1.
+* about 7 in it and the NT pole near 2 MHz), slew 1 V/us, output current limited
+* off, output pulled to VDD, while both inputs are below 0.4 V, as an lvt pair with its tail
+* is: the all-off state is an equilibrium the starter must break
+* OP1's output a class-A PMOS stage
 .param a0=1e4 tau1=1.59e-3 tau2=15.9e-3 sr=1e6 isrc1=20u isnk1=5u imax2=5u ioff=5u rout=1k cx=1p
 * OP1: GP rises with V(TAP) - V(EA)
 bs1 s1 0 v = 0.5*(1+tanh((max(v(EB),v(EA))-0.4)/0.02))
@@ -77,13 +68,16 @@ cw_vc VC 0 30f
 
 .ends tbcell
 
+* A: PD falls at 5 us
 vdda vdda 0 {vdd}
 vdsa vdsa 0 {vdd}
 vpda pda 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
 xa vdda vdsa pda tbcell
+* B: 1 us supply ramp
 vddb vddb 0 pwl(0 0 1u {vdd})
 vdsb vdsb 0 pwl(0 0 1u {vdd})
 xb vddb vdsb 0 tbcell
+* C: from the operating point, PD rises at 5 us
 vddc vddc 0 {vdd}
 vdsc vdsc 0 {vdd}
 vpdc pdc 0 pwl(0 0 5u 0 5.01u {vdd})
@@ -94,7 +88,7 @@ xc vddc vdsc pdc tbcell
 set num_threads=1
 save v(xa.VREF) v(xb.VREF) v(xc.VREF) v(vddb) i(v.xa.vinj) i(v.xb.vinj) i(v.xa.vcore) i(v.xb.vcore) i(v.xc.vcore) i(vdda) i(vdsa) i(vddc) i(vdsc) i(v.xc.viref) i(v.xc.vnt) i(v.xa.vnt) v(xa.IB) @m.xa.xmir.xmcb.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 20n 310u
-* the operating value: copy C before PD rises (it starts from the operating point)
+* operating value: copy C before PD rises
 meas tran vop find v(xc.VREF) at=4.9u
 meas tran ipop find i(v.xc.vcore) at=4.9u
 meas tran inop find i(v.xc.vnt) at=4.9u
@@ -104,8 +98,8 @@ if ipop < 0.5e-6 or inop < 0.5e-6
 end
 let vref_op_mv = vop*1e3
 echo "vref_op_mv = $&vref_op_mv"
-* quiescent current of the starter (copy A, settled, end of run) and with IB; supply currents
-* are averaged over 10 us (a source's current in a transient carries integration noise)
+* quiescent current of the starter, alone and with IB (copy A, end of run); averaged over
+* 10 us: a source's current in a transient carries integration noise
 meas tran iqs avg i(vdsa) from=300u to=310u
 meas tran ibq avg @m.xa.xmir.xmcb.msky130_fd_pr__pfet_01v8_lvt[id] from=300u to=310u
 let iq_starter_ua = -iqs*1e6
@@ -116,6 +110,7 @@ echo "iq_bias_ua = $&iq_bias_ua"
 meas tran vfa find v(xa.VREF) at=309u
 meas tran ija avg i(v.xa.vinj) from=300u to=310u
 meas tran ipa avg i(v.xa.vcore) from=300u to=310u
+* start time: last instant outside +-1 % of the final VREF
 let erra = abs(v(xa.VREF)/vfa - 1) - 0.01
 meas tran ta when erra=0 cross=last
 let t_start_pd_us = (ta - 5e-6)*1e6
@@ -125,7 +120,7 @@ echo "inj_final_pd_na = $&inj_pd_na"
 meas tran ijmx max i(v.xa.vinj) from=5u to=100u
 let inj_max_ua = ijmx*1e6
 echo "inj_max_ua = $&inj_max_ua"
-* ---- B: 1 us ramp; time from VDD crossing 1.62 V (or 99.9 % of vdd if lower)
+* ---- B: 1 us ramp, timed from VDD crossing 1.62 V
 let vth = 1.62
 if vth > 0.999*v(vddb)[length(v(vddb))-1]
   let vth = 0.999*v(vddb)[length(v(vddb))-1]
@@ -150,12 +145,13 @@ if abs(inj_ramp_na) > inj_final_na
   let inj_final_na = abs(inj_ramp_na)
 end
 echo "inj_final_na = $&inj_final_na"
+* started: both end within 1 % of the operating VREF, the injection under 1 % of the core current
 let started = 0
 if abs(vfa/vop - 1) < 0.01 and abs(vfb/vop - 1) < 0.01 and abs(ija) < 0.01*ipa and abs(ijb) < 0.01*ipb
   let started = 1
 end
 echo "started = $&started"
-* ---- C: power-down current, PD high since 5 us; average over the last 10 us
+* ---- C: power-down current
 meas tran ipdm avg i(vddc) from=300u to=310u
 meas tran ipds avg i(vdsc) from=300u to=310u
 meas tran irpd avg i(v.xc.viref) from=300u to=310u
