@@ -29,18 +29,10 @@ core_gen = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(core_gen)
 
 
-def value(text: str) -> float:
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    t = text.lower()
-    if t.endswith("meg"):
-        return float(t[:-3]) * 1e6
-    if t[-1] in scale:
-        return float(t[:-1]) * scale[t[-1]]
-    return float(t)
-
-
-def net_of(node: str) -> str:
-    return node.split("__")[0]
+_spec = importlib.util.spec_from_file_location("pex", ROOT / "layout" / "pex.py")
+pex = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(pex)
+value, net_of = pex.value, pex.net_of
 
 
 def tap_name(code: int) -> str:
