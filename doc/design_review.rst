@@ -311,3 +311,117 @@ The error and noise model
      - None needed; the short bench catches it.
      - Fault ``mirror_copy_short`` (row ``vref_typical`` must fail: 956.6 mV).
      - caught
+
+Review of the signed-off design
+-------------------------------
+
+The review of 0bf82e3 (B1-B6) and of the plan beyond the specification (P1-P5). P1-P5 are
+for the curvature correction and the issue after it; nothing here answers them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 30 30 7
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - B1
+     - R1, R2 and R3 carry their metal (a tap sensed on the strap that carries R1's
+       current, single cuts), and a capacitance-only extraction cannot see it: steps up
+       to 2.43 mV on Magic's RC extraction of the interleaved array.
+     - high
+     - Serpentine array: each tap sensed at its own unit's head on a wire that carries
+       no current, units joined by short equal jumpers, wide straps (design notes 63);
+       both configurations simulate the core's RC extraction, pruned by
+       ``layout/pex.py`` (design notes 60, 61).
+     - ``tests/test_pex.py`` (pruned against Magic's netlist: every tap, step, R2, R3);
+       row ``tap_step_metal`` (``blk_core``: 2.10 %, at most 4); trim bench at every
+       corner on the RC extraction: steps 1.700-1.827 mV (before: 1.593-2.427 mV at
+       tt, design notes 62, 63); fault ``section_out_of_order`` (8.34 %, caught).
+     - fixed
+   * - B2
+     - The error model's tail is thinner than the transistors': 4 of 30 samples at tt
+       above its 99th percentile, one part in thirty above 60 ppm/C.
+     - high
+     - The pnp's Vbe errors and the mirror's copy errors follow temperature (principal
+       components of the model bench's curves at the core's currents at every tc
+       temperature, design notes 68); ``model.tc_part_ppm``, the 99.73rd percentile of
+       each draw's trimmed box TC, with each term's share.
+     - Row ``tc_per_part`` (at most 60 ppm/C, every corner); ``make mc`` sets the
+       transistor samples beside the model at three corners (README, "The model against
+       transistor samples").
+     - TC_PER_PART_STATUS
+   * - B3
+     - A short PD pulse or a supply dip sends VREF about 50 % high: the starter let go
+       of GP on VREF, which lags I_P by R3 x 10 pF.
+     - high
+     - The starter lets go on copies of the core's current (GP-line and GN-line units
+       into resistors that scale like R3 and R2), a pull on each gate line, and PD
+       pull-ups that put GP and GN at VDD within 0.1 us (design notes 71). The dip is
+       another fault: at 1.3 V the core leaves regulation and VREF is high before VDD
+       returns; a supply monitor that restarts the core met the row (46.1 mV) but its
+       divider stopped the tc and model sweeps converging, and was not kept (design notes
+       72).
+     - Bench ``pdpulse``, rows ``pd_pulse_overshoot`` and ``pd_pulse_settle`` (PD high
+       0.1, 0.5, 2 and 50 us, every corner); row ``dip_overshoot`` (bench ``dip``).
+     - PD pulse fixed; dip open (pending ``dip_overshoot``, 380.2 mV at ss_cold)
+   * - B4
+     - The wound-start bench did not start wound: ``uic`` took the transient operating
+       point.
+     - medium
+     - Switches hold GP at VDD and OP1's X low through the operating point and release
+       at 30 us; the row times from the release.
+     - Row ``wound_start``; ``tests/test_settle.py`` (the time from the release).
+     - fixed
+   * - B5
+     - The tc bench counted a transient fallback as none.
+     - medium
+     - ngspice writes its own ordered log (``-o``); a point whose transient note precedes
+       it is counted (design notes 69).
+     - ``tests/test_tcbench.py`` on a canned log and on a diode deck.
+     - fixed
+   * - B6
+     - A new user's first commands failed on a fresh clone: ``make sim`` without the
+       extraction, ``make trim`` without the model's parameters.
+     - medium
+     - ``make sim`` builds the extraction it simulates; ``make trim`` prints the code and
+       says where the model's band comes from when it is not available.
+     - ``.ci/run`` runs ``make sim`` before ``make test`` on a fresh clone; ``make trim
+       VREF=0.9871`` on a fresh clone before ``make test`` (design notes 73).
+     - fixed
+   * - P1
+     - The curvature branch on NT multiplies OP2's offset into VREF (0.81 to about 3.8).
+     - high
+     - Planned: OP2 sized for offset, or the branch driven from a node without op-amp
+       offset.
+     - None yet.
+     - open
+   * - P2
+     - A temperature-flat I3 leaves most of the bow (15.7 ppm/C instead of about 3).
+     - medium
+     - Planned: I3 a mirror copy with VREF's weights.
+     - None yet.
+     - open
+   * - P3
+     - Curvature correction alone cannot bring the per-part TC to 40 ppm/C.
+     - high
+     - Planned: OP1's offset-critical devices at 3-4 times their area; B2's pnp term
+       (built).
+     - None yet.
+     - open
+   * - P4
+     - Benches would not simulate what is drawn once more cells are drawn.
+     - medium
+     - Planned: one include list for every bench from the configuration's cells and their
+       extractions; the core-on check from node voltages.
+     - None yet.
+     - open
+   * - P5
+     - Five extracted cells break the CI time unless each extraction is pruned.
+     - medium
+     - Planned: every cell's extraction pruned as the core's; the flat macro at tt only.
+     - None yet (the core's pruning: design notes 61).
+     - open

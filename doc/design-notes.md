@@ -553,8 +553,8 @@ holds the pruned netlist to Magic's on every tap, step, R2 and R3, and the block
     7-8 1.826): every step under the 1.9 mV design target, within 0.01 mV of the C
     netlist's; range 943.2-944.5 / 1054.4-1055.1 mV; ladder_deviation 0.14-0.52 mV and
     ladder_trim_cost 0.21-0.88 mV against the committed ladder (bounds 1.8 and 0.9). `vref`
-    at tt: 1000.17 mV, IREF 5.058 uA. The committed ladder is not regenerated (`make
-    ladder`): the sign-off still runs on the interleaved array.
+    at tt: 1000.17 mV, IREF 5.058 uA. The committed ladder was then regenerated on this
+    array (`make ladder`: steps 1.704-1.827 mV at tt).
     Each net's piece that bears the net's own name is kept by the pruning (the benches
     probe xcore.e8 and the taps; `blk_core` stopped with "ideal loops not settled" when
     those had gone).
@@ -581,9 +581,9 @@ build/mc/tc_C` (rows tc_trimmed_mismatch and residual_mismatch, and their `_corn
 figures are `signoff sim signoff/micvref.toml model --corner C --samples 0` and
 `python3 -m micvref.model --params .../model_params.json` on its parameters.
 
-80. **The model's tail was thinner than the transistors'** (design review, "Review of the
-    signed-off design", B2), reproduced on dc87e28 (the circuits and capacitance-only extraction of 0bf82e3) before any change to the
-    model: at tt the 30 samples' box TC runs 19.2-62.7 ppm/C, median 27.4, 90th percentile
+66. **The model's tail was thinner than the transistors'** (design review, "Review of the
+    signed-off design", B2), reproduced on dc87e28 (the circuits and capacitance-only
+    extraction of 0bf82e3) before any change to the model: at tt the 30 samples' box TC runs 19.2-62.7 ppm/C, median 27.4, 90th percentile
     47.3; the four largest are samples 11 (62.7), 26 (55.3), 7 (48.0) and 29 (47.2), as the
     review found, and sample 11 misses 60 ppm/C (reading 984.14 mV, code 41, VREF 991.92 to
     1002.27 mV: a 10.35 mV box). ss_cold, 20 samples: 24.2-58.1 (sample 11 the largest, code
@@ -592,12 +592,12 @@ figures are `signoff sim signoff/micvref.toml model --corner C --samples 0` and
     1.000 V| over -40..125 C, now printed by the tc bench as residual_pct): 0.29-0.81 % at tt,
     0.31-0.80 % at ss_cold, 0.29-0.77 % at ff_hot. No sweep point needed a transient (0 in
     every sample). Cost: 25, 17 and 18 minutes on 3 cores, 143 CPU-seconds a run on the
-    shared machine. Cause and fix: 82.
-81. **The model bench did not run.** Since the scripts moved to benches/, the configuration's
+    shared machine. Cause and fix: 68.
+67. **The model bench did not run.** Since the scripts moved to benches/, the configuration's
     command for the bench `model` still named the model module, which only prints a saved
     parameter file's table and needs `--params`: `signoff sim ... model` would have stopped
     on its usage line. Fix: the command is `python3 -m benches.modelbench`.
-82. **The pnp term was one Vbe shift measured at 27 C and scaled by T/T0**, so the trim
+68. **The pnp term was one Vbe shift measured at 27 C and scaled by T/T0**, so the trim
     removed all of it. The kit's mismatch moves each pnp's IS and XTI together (xti = 5 (1 +
     mm_is), tref 30 C) and its BF, ISE and VAF together: the IS part is -VT mm_is (1 + 5
     ln(T/Tref)), which bends, and with the emitter current forced a BF error moves the
@@ -616,7 +616,7 @@ figures are `signoff sim signoff/micvref.toml model --corner C --samples 0` and
     give dVbe 85.7 / 68.4 / 139.2 uV at ss_cold. With the term following temperature the pnp
     share of the per-part box TC is 45.0 ppm/C at ss_cold and 39.8 at ff_hot (the nominal
     bow included), and the residual's pnp share 0.77 % and 0.63 %.
-83. **The tc bench counted a transient fallback as none** (review B5). Its sweep takes each
+69. **The tc bench counted a transient fallback as none** (review B5). Its sweep takes each
     point by Newton, then gmin stepping, then ngspice's 2 ns transient op; only points redone
     by the bench's own 400 us transient were counted. The runner could not tell which point
     the fallback gave: it read ngspice's stdout and stderr from two pipes, and on a pipe
@@ -627,9 +627,77 @@ figures are `signoff sim signoff/micvref.toml model --corner C --samples 0` and
     no tc sweep fell back at any corner or sample (ss_cold nominal: six points by gmin
     stepping), so the review's ss_cold, 10 C point is not seen again; the count is tested on
     a canned log and on a real diode deck.
-84. **Two rules for a part-printed result line.** The model bench's sweep took a failed
+70. **Two rules for a part-printed result line.** The model bench's sweep took a failed
     point that printed its temperature and some values as a point to redo; the tc bench's
     sweep, reading the same deck's 'tcp' lines, stopped with "an unreadable result line".
     Fix: one function (tcbench.tagged) reads both benches' lines: a point with values
     missing or NaN is all NaN (redone) where its op may fail and an error elsewhere; a value
     that is not a number, extra values or a missing line are errors everywhere.
+
+## The starter's release on current and the supply dip (design review B3)
+
+Bench figures are `signoff sim signoff/micvref.toml BENCH --corner tt,ss_cold,ff_hot --samples
+0` on the extracted core; scratch runs are a run folder's deck with more nodes written.
+
+71. **A short PD pulse sent VREF about 50 % high** (review B3): PD high for 0.1 us at
+    ss_cold, code 32, VREF peaked at 1.527 V (0.5 us: 1.467 V). The starter let go of GP
+    when VREF passed its pnp's Vbe, but VREF lags I_P by R3 x 10 pF, so the pull let go
+    with I_P at 5-6 times its final value, while OP1's bias and NT, EA were still near
+    their running values after the short pulse. Fix: the pulls let go on copies of the
+    core's current, which lag by nothing but their own small capacitance: VR, a GP-line
+    and a GN-line unit into 10 R3 (1.05 VREF), against the starter pnp's ES for the GP
+    pull; VN, a GN-line unit into 12 R2 (1.2 NT), against ES for a GN pull of its own
+    (3.7 uA at tt), so neither half's pull waits on the other's; and PD pull-ups W 9 L
+    0.5 put GP and GN at VDD within 0.1 us, so a pulse of any length turns the mirror fully
+    off and the start is the one from PD. `pdpulse` (PD high 0.1, 0.5, 2 and 50 us;
+    overshoot above final, worst pulse / time to 0.1 % of final): ss_cold 43.2 mV (the 50
+    us pulse; 0.1 us: 35.4 mV) / 31.4 us, tt 29.0 mV / 20.7 us, ff_hot 26.6 mV / 18.6 us.
+    Supply current at tt 29.47 uA (the three copies, 0.8 uA); `pd` 2.96 / 3.39 / 12.1 nA;
+    `wound` 39.0 / 26.5 / 27.7 us at ss_cold / tt / ff_hot.
+72. **The supply dip still overshot by 380 mV at ss_cold** (`dip`: VDD 1.62 -> 1.3 V for
+    200 us, back in 1 us; row dip_overshoot at most 50 mV above final; 448.5 mV before 71;
+    tt 17.7 mV, ff_hot 34.2 mV). Cause (scratch run with GP, X, NBT, VBP, VR written): at
+    1.3 V the mirror's cascodes lose their headroom and the core leaves regulation with
+    its currents 13 % high, so VREF already sits at 1.13-1.17 V when VDD returns (note 41);
+    on the return GP follows VDD to 20-80 mV short of its running Vsg while OP1, whose
+    trickle-fed VBP collapsed with VDD, takes 3-5 us to recover, and I_P runs at 2.6 times
+    final. No release threshold of the starter sees this: the starter is not pulling.
+    Tried: (a) 71 alone: 380.2 mV; (b) a replica of OP1's VBP bias (two of its diode units
+    at one NBT unit, a copy against NBT / 4) to pull GP, GN and X to VDD when OP1's bias
+    starves: it never tripped (380.4 mV), since at 1.3 V the trickle falls with VDD and
+    the replica's demand with it (VBP 0.118 V, its sink still saturated); (c) scratch, ideal
+    capacitors: 10 pF from VBP to VSS, peak 1.183 V; 10 pF from GP to VDD, 1.121 V: neither
+    reaches 50 mV, since VREF is already high before VDD returns; (d) a supply monitor,
+    VDD x 13/25 (a divider of 25 res_high_po units W 0.35 u L 453 u, 12 MOhm, switched off
+    in PD) against ES on a copy of the detectors' comparator: below ES x 1.92 (1.44 V at
+    ss_cold, about 1.2 V at tt) GP, GN and X go to VDD and both detectors are held off, as
+    in PD, and the core restarts through the starter when VDD returns. It met the row:
+    `dip` 46.1 / 17.8 / 34.2 mV and 29.4 / 13.3 / 12.7 us at ss_cold / tt / ff_hot;
+    `pdpulse` 43.8 / 28.3 / 26.3 mV; `wakeup` PD 35.0 / 25.5 / 22.9 us; `start` started at
+    every corner and temperature; supply current +0.25 uA. But the tc bench's sweep at tt
+    then fell back to transient operating points from -40 C on (the divider's nodes NaN
+    in Newton's last iterate; at -30 C the transient op also failed, "timestep too
+    small"), where the same sweep without the monitor took every point by Newton, and the
+    model bench passed its 30-minute limit at all three corners. Not kept: a monitor whose
+    operating points do not converge cannot be signed off, and the tc and model rows run on
+    those sweeps. The row stays open with 380.2 mV at ss_cold; the monitor with a divider
+    the sweeps can solve (fewer, shorter units, or a diode-referenced level) is the next
+    attempt. Run with 71 alone: `wound` 39.0 / 26.5 / 27.7 us, `pd` 2.96 / 3.39 / 12.1 nA,
+    `dip` and `pdpulse` (50 ns steps) as above; `wakeup` and `start` ran only with the
+    monitor (PD / 1 us ramp 35.0 / 34.7 us at ss_cold against 30.1 / 30.2 before 71; limit
+    50): the CI run of this change gives them without it. The pdpulse bench's four runs of
+    310 us at 50 ns steps took over 30 minutes a corner with twelve runs sharing the
+    machine; at 100 ns steps its overshoots are 0.2-0.4 mV larger and its times within
+    0.01 us (runs with the monitor, three corners).
+73. **Two benches and a new user's first commands** (review B4, B6). The wound bench asked
+    for its state by `.ic` with `uic`, but the run took the transient operating point
+    (GP 0.375 V, X 0.463 V at ss_cold instead of 1.617 V and 0.01 V), so it did not start
+    wound. Fix: switches hold GP at VDD and OP1's X at VSS through the operating point and
+    let go at 30 us, and the row times from the release (`wound`: GP held at 1.620 V, X at
+    0.35 mV at ss_cold; 39.0 / 26.5 / 27.7 us with the starter of 71). On a fresh clone
+    `make sim` stopped for want of the core's extraction, and `make trim VREF=0.9871`
+    printed its code, then exited 2 for want of the model's parameters. Fix: `sim` builds
+    the extraction; `trim` prints the code and says where the band comes from (a fresh
+    clone with an empty HOME: "code 39 ... model band: not available: there is no
+    build/signoff/micvref/spec/model/tt/model_params.json; ...", exit 0); `.ci/run` runs
+    `make sim` before `make test`.
