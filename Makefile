@@ -51,7 +51,7 @@ ladder: $(DEPS)
 	$(PYTHON) -m micvref.ladder
 
 # the mismatch rows that CI leaves out for its time (signoff/mc.toml), then the README's
-# section of them (doc/mc.py); some 80 minutes on 3 cores
+# section of them (doc/mc.py); give it the machine (signoff/mc.toml)
 MC_JOBS ?= 3
 mc: $(DEPS) $(EXTRACTED)
 	@mkdir -p build/mc; echo "$$(git describe --always --dirty) $$(date +%s)" > build/mc/stamp

@@ -353,7 +353,9 @@ for the curvature correction and the issue after it; nothing here answers them y
      - Row ``tc_per_part`` (at most 60 ppm/C, every corner); ``make mc`` sets the
        transistor samples beside the model at three corners (README, "The model against
        transistor samples").
-     - TC_PER_PART_STATUS
+     - model fixed: no sample above its 99th percentile at any corner (design notes
+       74); per-part TC open (pending ``tc_per_part``: 59.7 / 67.2 / 60.6 ppm/C at tt /
+       ss_cold / ff_hot)
    * - B3
      - A short PD pulse or a supply dip sends VREF about 50 % high: the starter let go
        of GP on VREF, which lags I_P by R3 x 10 pF.

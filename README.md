@@ -105,6 +105,10 @@ then runs the model bench at the three corners and writes the section below
 (`python3 -m doc.mc`): the transistor samples of each per-part figure beside the model's
 draws.
 
+The last `make mc` did not finish (15 of its 30 tc samples at tt stopped at the runner's
+time limit on a shared machine, and its start samples were stopped): `python3 -m doc.mc`
+refuses a partial run, so the section below is empty, and design notes 74 holds what ran.
+
 <!-- mc: begin (python3 -m doc.mc) -->
 <!-- mc: end -->
 

@@ -701,3 +701,32 @@ Bench figures are `signoff sim signoff/micvref.toml BENCH --corner tt,ss_cold,ff
     clone with an empty HOME: "code 39 ... model band: not available: there is no
     build/signoff/micvref/spec/model/tt/model_params.json; ...", exit 0); `.ci/run` runs
     `make sim` before `make test`.
+74. **The per-part TC, model against transistor samples after 68.** `make mc`'s tc runs
+    (`signoff sim signoff/mc.toml tc --corner C --samples N`, f091c5f: the circuits and the
+    RC extraction of this change but the starter before 71, which carries no current into
+    the core in operation) on a machine shared with the starter's benches: at ss_cold and
+    ff_hot all 20 samples; at tt 15 of 30 (samples 1-13, 29, 30), the other 15 stopped at
+    the runner's 30-minute limit with twelve runs sharing eight threads (at 4-10 minutes a
+    sample alone). The model is the bench `model` at the three corners on 8323e53. Each
+    line from doc/mc.py's `beside` (tt samples read from each sample's command.log, since
+    the run's values.csv holds no sample once some have failed): transistor / model,
+    median, 90th percentile, largest against the model's 99.73rd percentile, the model's
+    99th, samples above it (expected):
+
+    | Corner | Figure | Samples | Median | 90th | Largest / 99.73rd | 99th | Above |
+    |---|---|---|---|---|---|---|---|
+    | tt | box TC, ppm/C | 15 | 31.7 / 28.3 | 38.1 / 40.0 | 45.2 / 59.7 | 53.2 | 0 (0.2) |
+    | tt | residual, % | 15 | 0.485 / 0.452 | 0.634 / 0.618 | 0.742 / 0.877 | 0.792 | 0 (0.2) |
+    | ss_cold | box TC, ppm/C | 20 | 32.5 / 30.9 | 42.9 / 44.9 | 50.8 / 67.2 | 60.4 | 0 (0.2) |
+    | ss_cold | residual, % | 20 | 0.580 / 0.498 | 0.727 / 0.722 | 0.769 / 1.049 | 0.953 | 0 (0.2) |
+    | ff_hot | box TC, ppm/C | 20 | 29.7 / 28.8 | 35.4 / 40.8 | 38.2 / 60.6 | 54.6 | 0 (0.2) |
+    | ff_hot | residual, % | 20 | 0.455 / 0.454 | 0.581 / 0.609 | 0.603 / 0.834 | 0.770 | 0 (0.2) |
+
+    Before 68 four of 30 samples at tt lay above the model's 99th percentile; now none at
+    any corner, and the medians agree within 3.4 ppm/C. These are not the parts of 66: the
+    mismatch draws follow the netlist's devices in order, and the extracted netlist changed
+    with the serpentine array (sample 11 reads 31.9 ppm/C at tt here, 62.7 in 66). The
+    model's per-part figure (row tc_per_part) is 59.7 / 67.2 / 60.6 ppm/C at tt / ss_cold /
+    ff_hot: missed at two corners, left to the curvature correction. `make mc`'s start
+    samples were run on bbc1216 and stopped for the CI run: 19 of 20 at ss_cold started
+    (the 20th and the ff_hot samples not run).
