@@ -1,4 +1,4 @@
-# micvref: make tables | sim | trim | ladder | mc | layout | layout-png | model | datasheet | test
+# micvref: make tables | sim | trim | ladder | nodeset | mc | layout | layout-png | model | datasheet | test
 # Tools the project needs on the machine: ngspice, magic, signoff (the sign-off command), python3;
 # the kit under $PDK_ROOT (sky130A). Python packages come from requirements.txt on first use.
 
@@ -17,7 +17,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 corner_name = $(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(1)))
 at_temp     = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all deps tables sim trim ladder mc plots readme gds layout layout-png model datasheet test
+.PHONY: all deps tables sim trim ladder nodeset mc plots readme gds layout layout-png model datasheet test
 
 all: test
 
@@ -49,6 +49,10 @@ trim: $(DEPS)
 # regenerate the committed nominal ladder micvref/ladder.csv from the trim bench at tt
 ladder: $(DEPS)
 	$(PYTHON) -m micvref.ladder
+
+# regenerate the committed benches/vref_nodeset.spice (the vref bench's Newton start) at tt
+nodeset: $(DEPS) $(EXTRACTED)
+	$(PYTHON) -m benches.vref_nodeset
 
 # the mismatch rows that CI leaves out for its time (signoff/mc.toml), then the README's
 # section of them (doc/mc.py); give it the machine (signoff/mc.toml)

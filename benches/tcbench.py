@@ -140,13 +140,27 @@ def simulate(folder: Path, name: str, text: str, points: int, op_may_fail: bool 
         raise BenchError(f"{name}: {exc}; see {name}.log") from None
 
 
+def kept_node(name: str) -> bool:
+    """A net of the top or of a cell: not a branch, a probe, a piece of an extracted net
+    (NET__t3, NET__n14) or a node inside a device."""
+    if "#" in name or "(" in name or name.startswith(("m.", "@", "tcp_")):
+        return False
+    parts = name.split(".")
+    return len(parts) <= 3 and not any("__" in p for p in parts)
+
+
 def nodesets_from(path: Path) -> list[str]:
-    """v(node)=value for every node of the checked 27 C operating point."""
+    """v(node)=value for the nets of the checked 27 C operating point. Each nodeset costs
+    ngspice time at every Newton iteration: with all the extraction's net pieces the sweep ran
+    twice as long, the model's block benches six times (design notes 75)."""
     if not path.is_file():
         raise BenchError(f"{path.name} is missing: the reading run wrote no operating point")
     names, values = [line.split() for line in path.read_text().splitlines()[:2]]
-    return [f"v({n})={v}" for n, v in zip(names, values)
-            if "#" not in n and "(" not in n and not n.startswith(("m.", "@", "tcp_"))]
+    kept = {}
+    for n, v in zip(names, values):
+        if kept_node(n):
+            kept.setdefault(n, v)
+    return [f"v({n})={v}" for n, v in kept.items()]
 
 
 def off_points(table: np.ndarray) -> np.ndarray:

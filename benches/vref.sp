@@ -3,13 +3,19 @@
 vdd VDD 0 {vdd}
 vpd PD 0 0
 .include fixture.spice
+.include vref_nodeset.spice
 .control
 set num_threads=1
-* Newton first, then the configuration's transient op from its last iterate: from all-zero
-* one mismatch sample at ss_cold stopped with "timestep too small" (design notes 59). The
-* deck's only op: with Newton on, ops after the first land at zero sources (design notes 36).
+* Newton from the nominal nets first, then the configuration's transient op from its last
+* iterate: from all-zero one mismatch sample at ss_cold stopped with "timestep too small"
+* (design notes 59). The deck's only op: with Newton on, ops after the first land at zero
+* sources (design notes 36).
 optran 1 0 0 50n 100u 10u
 op
+* for benches/vref_nodeset.py
+set wr_vecnames
+option numdgt=12
+wrdata op.dat all
 .include core_on.ctl
 let vref_mv = v(vref)*1e3
 let iref_ua = i(viref)*1e6

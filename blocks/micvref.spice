@@ -28,7 +28,7 @@ xmir VDD VSS PD PDB GP GN VC EAM EB NT VREF IREF IB IBN mirror
 vcore EAM EA 0
 
 * Starter, trickle, NB, NBT and VC generation, PD inverter, driver hold.
-xst VDD VSS PD PDB VREF NB NBT VC IB INJ INJE INJN X1 GP GN starter
+xst VDD VSS PD PDB NB NBT VC IB INJ INJE INJN X1 GP GN starter
 * ammeters: starter injection, the current it sinks from GP (i(vinj) > 0 while it pulls)
 * and the current it sources into EA (i(vinje) > 0 while it pushes)
 vinj GP INJ 0

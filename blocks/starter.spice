@@ -1,4 +1,4 @@
-.subckt starter VDD VSS PD PDB VREF NB NBT VC IB INJ INJE INJN X GP GN
+.subckt starter VDD VSS PD PDB NB NBT VC IB INJ INJE INJN X GP GN
 
 * ---- PD inverter; both devices hold VDD off in one state: L 0.5 u
 xinvp PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

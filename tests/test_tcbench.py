@@ -1,6 +1,6 @@
 import numpy as np
 
-from benches.tcbench import box_ppm, off_points
+from benches.tcbench import box_ppm, nodesets_from, off_points
 
 ON = [1.0, 5e-6, 1.5e-6, 1e-4, 1e-4, 0.0]
 
@@ -102,3 +102,13 @@ def test_the_runner_keeps_ngspice_notes_beside_their_points(tmp_path):
     log = tcbench.ngspice(tmp_path, "order", deck)
     assert tcbench.by_fallback(log, "tcp").tolist() == [True, True, False]
     assert (tmp_path / "order.log").read_text() == log
+
+
+def test_nodesets_keep_each_net_once_without_pieces_or_device_nodes(tmp_path):
+    names = ["vdd", "vref", "vdd", "xdut.ea", "xdut.xcore.r2_n8", "xdut.xcore.e8__n14",
+             "xdut.xcore.r3_n1__t2", "xdut.xcore.x12.n1", "vdd#branch", "@m.xdut.x1[id]"]
+    values = ["1.8", "1.0", "0", "0.6", "0.7", "0.8", "0.9", "0.1", "1e-6", "2e-6"]
+    path = tmp_path / "op.dat"
+    path.write_text(" ".join(names) + "\n" + " ".join(values) + "\n")
+    assert nodesets_from(path) == ["v(vdd)=1.8", "v(vref)=1.0", "v(xdut.ea)=0.6",
+                                   "v(xdut.xcore.r2_n8)=0.7"]

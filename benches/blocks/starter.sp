@@ -10,7 +10,7 @@ vibn IBN 0 0.6
 vcore EAM EA 0
 * no OP1 here: the driver hold's X pin on a stand-in node
 rxs XS VDDS 1g
-xst VDDS 0 PD PDB VREF NB NBT VC IB INJ INJE GN XS GP GN starter
+xst VDDS 0 PD PDB NB NBT VC IB INJ INJE GN XS GP GN starter
 * ammeter: the starter's EA injection
 vinje INJE EA 0
 vinj GP INJ 0

@@ -140,6 +140,7 @@ Other targets:
     make trim VREF=0.9871                    # the production pick from one reading at code 32, 27 C, and the
                                              # model's 3-sigma band after trim (from the last make test)
     make ladder                              # regenerates micvref/ladder.csv from the trim bench at tt
+    make nodeset                             # regenerates benches/vref_nodeset.spice, the vref bench's Newton start
     make mc                                  # the mismatch rows that CI leaves out for its time, beside the model (below)
     make readme                              # the table above and the plots in doc/ from the last sign-off run
     make layout                              # the core's GDS from layout/core.py, then signoff run signoff/core.toml

@@ -730,3 +730,24 @@ Bench figures are `signoff sim signoff/micvref.toml BENCH --corner tt,ss_cold,ff
     ff_hot: missed at two corners, left to the curvature correction. `make mc`'s start
     samples were run on bbc1216 and stopped for the CI run: 19 of 20 at ss_cold started
     (the 20th and the ff_hot samples not run).
+75. **CI ran out of time: nodesets, and Newton for the vref samples.** The CI run of
+    61913aa failed after 6539 s: the model bench passed the runner's 30-minute limit with
+    both configurations sharing the machine, so `model_agreement` had no value and the
+    planted fault `leak_replica_doubled` could not be judged. Alone, the model bench took
+    15.0 minutes at tt, of which 4.9 in its block benches' deck. Cause: the benches that
+    start Newton from a checked operating point gave ngspice a nodeset for every node that
+    `wrdata` wrote: 4,928 lines in the whole circuit's decks, 3,172 of them wrdata's scale
+    column `vdd` over and over, and about 900 pieces of extracted nets (NET__t3, NET__n14);
+    1,727 in the block benches' deck. Each nodeset costs ngspice time at every Newton
+    iteration (the block deck's matrix load took 0.5 s an iteration, 3 ms without
+    nodesets). Fix: nodesets only for the nets of the top and of each cell, once each (278).
+    Same commands, alone on the machine: `signoff sim signoff/micvref.toml model --corner
+    tt` 15.0 to 7.6 minutes with every figure unchanged (e1 at 27 C moved by 0.02 uV); tc
+    at tt 2.1 minutes, box 21.949 ppm/C, VREF at -40, 27 and 125 C unchanged to 1 uV; loop at
+    tt, 27 C 2.4 minutes with its figures unchanged. The vref bench's 100 mismatch samples
+    each ran a 100 us transient op (Newton from nothing does not converge, plain-operating-
+    point): 48 s a sample alone. It now starts Newton from the nominal nets at tt
+    (benches/vref_nodeset.spice, written by `make nodeset`), with the transient op still
+    behind it: 8.6 s nominal; samples 1-6 at tt ran without the fallback and read what the
+    transient op gave within 2 uV. The trim bench is not helped: every code step still takes
+    gmin stepping (no better with nodesets, itl2 200 or rshunt).
