@@ -25,7 +25,8 @@ UNIT = "sky130_fd_pr__res_high_po"
 
 def r3_units(netlist: str) -> list[str]:
     """Instance names (lower case) of R3's units in the core's subcircuit: the chain of
-    unit resistors from VREF down to VSS, each inner node joining exactly two units."""
+    unit resistors from VREF down to VSS, each inner net joining exactly two units. The
+    pieces of an extracted net (VREF__t12, r3_n1__n4) count as their net."""
     units = {}
     inside = False
     for line in netlist.splitlines():
@@ -37,7 +38,7 @@ def r3_units(netlist: str) -> list[str]:
         elif words[0].lower() == ".ends":
             inside = False
         elif inside and len(words) >= 5 and words[4] == UNIT:
-            units[words[0].lower()] = (words[1].lower(), words[2].lower())
+            units[words[0].lower()] = tuple(w.lower().split("__")[0] for w in words[1:3])
     touching = {}
     for name, ends in units.items():
         for node in set(ends):

@@ -47,6 +47,12 @@ def test_r3_is_the_chain_from_vref_to_vss():
     assert noise.r3_units(CORE) == ["x3", "x5", "x7"]
 
 
+def test_r3_on_the_rc_extraction_follows_the_pieces_of_each_net():
+    rc = (CORE.replace("X3 VREF n1", "X3 VREF__t12 n1__t3").replace("X5 n1 n2", "X5 n1__t4 n2")
+          .replace(".ends", "R0 VREF VREF__t12 3.2\nR1 n1__t3 n1__t4 1.1\n.ends"))
+    assert noise.r3_units(rc) == ["x3", "x5", "x7"]
+
+
 def test_a_broken_r3_chain_fails():
     with pytest.raises(BenchError):
         noise.r3_units(CORE.replace("X5 n1 n2", "X5 n1 n3"))

@@ -751,3 +751,47 @@ Bench figures are `signoff sim signoff/micvref.toml BENCH --corner tt,ss_cold,ff
     behind it: 8.6 s nominal; samples 1-6 at tt ran without the fallback and read what the
     transient op gave within 2 uV. The trim bench is not helped: every code step still takes
     gmin stepping (no better with nodesets, itl2 200 or rshunt).
+76. **The CI run of 77db931: green, 5210 s.** A fresh clone's `.ci/run` (CI=true, empty
+    HOME) ended SIGNOFF OPEN for micvref (spec 29 of 31, only the two pending rows; faults 4
+    of 4) and SIGNOFF PASS for the core; `make sim` 1000.1 mV, 271 tests. It shared the
+    machine with one other ngspice run throughout and, from its fault stage on, with `make
+    mc` at six runs. Spec stage 3350 s, faults 1765 s. The longest runs (first to last file
+    of each run folder): wakeup at ff_hot 1702 s (its 1.41 ms ramp transient alone 19
+    minutes), blk_core 1341 s at ss_cold and 1068 s at tt (64 ops of the tap sweep, each by
+    gmin stepping like the trim bench's), model 995-1039 s, trim 821-943 s, wakeup 681-712 s
+    at tt and ss_cold; the fault section_out_of_order reran blk_core (917 s) and
+    leak_replica_doubled the model at three corners (up to 1051 s). The issue's aim, under
+    30 minutes with no run over 8, is not met. The noise bench stopped with "R3 is not one
+    chain of units from VREF to VSS (at node vref)": on the RC extraction R3's units meet
+    the pieces of their nets (VREF__t12, r3_n1__t3), which the chain walk did not join. Fix:
+    a piece counts as its net; `signoff sim signoff/micvref.toml noise --corner tt` then
+    gives 492.8 uVpp (stretch row, 100; 495.9 on the capacitance-only extraction, note 55).
+
+## The curvature branch (schematic only)
+
+
+77. **Q3 and RC = R2/4 alone gave 222 ppm/C at tt.** Q3 (one more kit pnp) at I3 = 0.4
+    (I_P + I_N) from four GP and four GN units (MP8, MP9), RC = 20.5 units from NT to E3,
+    R1, R2, R3 and the ladder unchanged: `signoff sim signoff/micvref.toml tc --corner tt
+    --schematic` reads 1005.3 mV at code 32, trims to code 29 and gives a box of 222.4 ppm/C
+    (VREF 982.9 mV at -40 C to 1019.6 mV at 125 C, nearly straight), against 21.8 ppm/C
+    without the branch; RC = 27 units 182.0, RC = 16.5 units 263.6. Cause: (R3/RC) VT
+    ln(T/T0) cancels the linear part of Vbe1's bow with its curvature, so the magnitude at
+    which VREF has no slope falls from about (R3/R2)(EG + (XTI - 1) VT0) to (R3/R2) EG, near
+    0.9 V; a trim to 1.000 V on R1 then adds PTAT slope. Besides, RC's current flows in Q3,
+    so Vbe1 - Vbe3 is VT ln(T/T0) scaled by about RC / (RC + re3) (re3 = VT/I3, about 13
+    kOhm), and the kit pnp bends more than XTI - 1 = 4 gives (a fit of Q1's and Q3's Vbe on
+    emitter current: XTI 5.6, EG 1.11): RC near R2/4 took out about half the bow. Fix: raise
+    R3/R2 and lower R3/R1 together, RC near R2/8. With R3 = 56, R2 = 60 + (3u || u) = 60.75
+    and RC = 7.5 units (R1 and the ladder unchanged, code 31): 9.3 ppm/C at tt (peak at
+    30 C), 15.0 at ss_cold, 10.0 at ff_hot on the schematic, against 21.8, 27.4 and 22.7
+    without the branch. Its costs: I_N 3.5 uA, IREF 5.85 uA into 0.7 V (MP6 and MP7 to
+    reweight for 5 uA), supply 35.5 uA at tt. I3 at about half I1 (two units a line, R2 65.5,
+    RC 15.5 units) gave 20.7 ppm/C at tt. These ran in a separate clone
+    (23 runs, one ngspice at a time, nominal devices); the branch is not on main, since the
+    core is not redrawn for it, and nothing of it ran on the extraction, in the trim, model,
+    loop or mismatch benches.
+78. **R3 must stay a plain string of units.** The leakage replica's source is r3_n1, the
+    first node below VREF only while R3 is n units in series. With R3 = 54 + (u || u) the
+    generator put r3_n1 at the shunt, 9 mV above VSS: the replica's 1200 um of lvt channel
+    ran with 0.9 V across it and drew about 0.3 uA from VREF at 125 C (VREF 57 mV low there).
