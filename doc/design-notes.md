@@ -766,11 +766,28 @@ Bench figures are `signoff sim signoff/micvref.toml BENCH --corner tt,ss_cold,ff
     the pieces of their nets (VREF__t12, r3_n1__t3), which the chain walk did not join. Fix:
     a piece counts as its net; `signoff sim signoff/micvref.toml noise --corner tt` then
     gives 492.8 uVpp (stretch row, 100; 495.9 on the capacitance-only extraction, note 55).
+77. **Two start samples at ss_cold could not be simulated.** `make mc` on ed13705 (its
+    start stage, `signoff sim signoff/mc.toml start --corner ss_cold,ff_hot --samples 20`,
+    sharing the machine with a CI run): ff_hot 20 of 20 started; at ss_cold samples 11 and
+    19 stopped before any start-up with "Transient op failed, timestep too small": the
+    bench's operating values (an op at code 0, then at code 32) come from the
+    configuration's transient op from all-zero, the failure the vref bench met in 59. So
+    start_mismatch had no value (2 of 40 runs). Tried: Newton first with the transient op
+    from its last iterate behind it (`optran 1 0 0 50n 100u 10u` before the operating
+    values), as the vref bench does for its single op. The two samples' decks run by hand
+    with it: both ops converged by the fallback and both samples started from PD release
+    and from the ramp at codes 0 and 32 (VREF at the end 991.6 and 994.7 mV at code 32).
+    But the nominal run at ss_cold, -40 C (`signoff sim signoff/micvref.toml start
+    --corner ss_cold --at temp=-40`) then failed its core-on check at the second op (VREF
+    1e-27 V): with Newton on, an op after the first lands at zero sources, as in 36. Not
+    kept; open. Next: one op per deck, or the code 32 value from a dc step off code 0's
+    point. The rest of that `make mc` (the tc samples and the model) was stopped to leave
+    the machine to the CI run; `make mc` is to be run again alone.
 
 ## The curvature branch (schematic only)
 
 
-77. **Q3 and RC = R2/4 alone gave 222 ppm/C at tt.** Q3 (one more kit pnp) at I3 = 0.4
+78. **Q3 and RC = R2/4 alone gave 222 ppm/C at tt.** Q3 (one more kit pnp) at I3 = 0.4
     (I_P + I_N) from four GP and four GN units (MP8, MP9), RC = 20.5 units from NT to E3,
     R1, R2, R3 and the ladder unchanged: `signoff sim signoff/micvref.toml tc --corner tt
     --schematic` reads 1005.3 mV at code 32, trims to code 29 and gives a box of 222.4 ppm/C
@@ -791,7 +808,7 @@ Bench figures are `signoff sim signoff/micvref.toml BENCH --corner tt,ss_cold,ff
     (23 runs, one ngspice at a time, nominal devices); the branch is not on main, since the
     core is not redrawn for it, and nothing of it ran on the extraction, in the trim, model,
     loop or mismatch benches.
-78. **R3 must stay a plain string of units.** The leakage replica's source is r3_n1, the
+79. **R3 must stay a plain string of units.** The leakage replica's source is r3_n1, the
     first node below VREF only while R3 is n units in series. With R3 = 54 + (u || u) the
     generator put r3_n1 at the shunt, 9 mV above VSS: the replica's 1200 um of lvt channel
     ran with 0.9 V across it and drew about 0.3 uA from VREF at 125 C (VREF 57 mV low there).
