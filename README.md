@@ -29,41 +29,46 @@ resistance as well as its capacitance.
 ## Results
 
 <!-- results: begin (python3 -m doc.readme) -->
-From `signoff run signoff/micvref.toml` (PASS), run on 2026-12-26 at commit a6c9bc9; the values are the run's spec/values.csv. tt is the typical corner (its worst temperature where the row names several); the worst value is over every corner and temperature the row names (for the sigma row: the statistic over 100 mismatch samples).
+From `signoff run signoff/micvref.toml` (OPEN), run on 2026-12-26 at commit ed13705; the values are the run's spec/values.csv. tt is the typical corner (its worst temperature where the row names several); the worst value is over every corner and temperature the row names (for the sigma row: the statistic over 100 mismatch samples).
 
 | Row | Figure | Limit | tt | Worst (where) | Status |
 |---|---|---|---|---|---|
-| tc_trimmed | tc.vref_box_ppm | <= 60 ppm/C | 21.78 | 27.39 (ss_cold) | pass |
-| vref_sigma_untrimmed | vref.vref_mv | sigma <= 10 mV | 4.362 | 4.362 (tt temp=27, sigma of 100 samples) | pass |
-| residual_after_trim | model.residual_3sigma_pct | <= 1.5 % | 0.8118 | 0.9307 (ss_cold) | pass |
-| trim_step | trim.step_max_mv | <= 2 mV | 1.819 | 1.82 (ff_hot temp=27) | pass |
-| trim_monotonic | trim.step_min_mv | >= 0 mV | 1.687 | 1.684 (ss_cold temp=27) | pass |
-| trim_range_low | trim.vref_lo_mv | <= 955 mV | 943.9 | 944.5 (ss_cold temp=27) | pass |
-| trim_range_high | trim.vref_hi_mv | >= 1045 mV | 1054 | 1054 (ff_hot temp=27) | pass |
-| wakeup_pd_release | wakeup.t_pd_us | <= 50 us | 22.51 | 30.11 (ss_cold) | pass |
-| wakeup_ramp_1us | wakeup.t_ramp1u_us | <= 50 us | 22.33 | 30.15 (ss_cold) | pass |
+| tc_trimmed | tc.vref_box_ppm | <= 60 ppm/C | 21.95 | 27.54 (ss_cold) | pass |
+| vref_sigma_untrimmed | vref.vref_mv | sigma <= 10 mV | 4.497 | 4.497 (tt temp=27, sigma of 100 samples) | pass |
+| residual_after_trim | model.residual_3sigma_pct | <= 1.5 % | 0.8774 | 1.049 (ss_cold) | pass |
+| trim_step | trim.step_max_mv | <= 2 mV | 1.827 | 1.829 (ff_hot temp=27) | pass |
+| trim_monotonic | trim.step_min_mv | >= 0 mV | 1.706 | 1.699 (ss_cold temp=27) | pass |
+| trim_range_low | trim.vref_lo_mv | <= 955 mV | 943.8 | 944.4 (ss_cold temp=27) | pass |
+| trim_range_high | trim.vref_hi_mv | >= 1045 mV | 1055 | 1054 (ff_hot temp=27) | pass |
+| wakeup_pd_release | wakeup.t_pd_us | <= 50 us | 25.43 | 34.93 (ss_cold) | pass |
+| wakeup_ramp_1us | wakeup.t_ramp1u_us | <= 50 us | 25.41 | 34.91 (ss_cold) | pass |
 | wakeup_ramp_1ms | wakeup.t_ramp1m_us | <= 50 us | 0 | 0 (tt) | pass |
-| idd_active | idd.iq_ua | <= 50 uA | 28.71 | 28.71 (tt) | pass |
-| ipd | pd.ipd_na | <= 500 nA | - | 11.71 (ff_hot) | pass |
-| pm_ptat_loop | loop.pm_op1_deg | >= 45 deg | 58.16 (tt temp=125) | 52.85 (ff_hot temp=125) | pass |
-| pm_ntat_loop | loop.pm_op2_deg | >= 45 deg | 57.85 (tt temp=125) | 54.6 (ff_hot temp=125) | pass |
+| idd_active | idd.iq_ua | <= 50 uA | 29.47 | 29.47 (tt) | pass |
+| ipd | pd.ipd_na | <= 500 nA | - | 12.1 (ff_hot) | pass |
+| pm_ptat_loop | loop.pm_op1_deg | >= 45 deg | 53.78 (tt temp=125) | 47.73 (ff_hot temp=125) | pass |
+| pm_ntat_loop | loop.pm_op2_deg | >= 45 deg | 58.62 (tt temp=125) | 55.25 (ff_hot temp=125) | pass |
 | starter | start.started | >= 1 | 1 (tt temp=-40) | 1 (tt temp=-40) | pass |
-| model_agreement | model.agree_mv | <= 3 mV | 0.1717 | 0.1722 (ff_hot) | pass |
-| psrr_dc | psrr.dc_db | >= 50 dB (stretch) | 116.9 | 64.9 (ff_hot) | met (stretch) |
-| iref_drift | tc.iref_drift_ppm | <= 300 ppm/C (stretch) | 86.1 | 124.9 (ss_cold) | met (stretch) |
-| vref_typical | vref.vref_mv | >= 990 mV, <= 1010 mV | 999.9 | 999.9 (tt) | pass |
-| iref_typical | vref.iref_ua | >= 4.5 uA, <= 5.5 uA | 5.074 | 5.074 (tt) | pass |
-| iref_compliance | iref.iref_change_pct | <= 1 % | 0.08492 | 0.1124 (ff_hot) | pass |
-| iref_headroom | iref.headroom_iref_hi_mv | >= 100 mV | 128.6 | 110.1 (ff_hot) | pass |
+| model_agreement | model.agree_mv | <= 3 mV | 0.2784 | 0.368 (ff_hot) | pass |
+| psrr_dc | psrr.dc_db | >= 50 dB (stretch) | 109.9 | 64.82 (ff_hot) | met (stretch) |
+| iref_drift | tc.iref_drift_ppm | <= 300 ppm/C (stretch) | 86.52 | 125.7 (ss_cold) | met (stretch) |
+| vref_typical | vref.vref_mv | >= 990 mV, <= 1010 mV | 1000 | 1000 (tt) | pass |
+| iref_typical | vref.iref_ua | >= 4.5 uA, <= 5.5 uA | 5.058 | 5.058 (tt) | pass |
+| iref_compliance | iref.iref_change_pct | <= 1 % | 0.08552 | 0.1133 (ff_hot) | pass |
+| iref_headroom | iref.headroom_iref_hi_mv | >= 100 mV | 128.2 | 111 (ff_hot) | pass |
 | op1_pair_headroom | vref.pair_vds_mv | >= 150 mV | 1259 | 1102 (ss_cold) | pass |
-| tap_tree_resistance | blk_core.tree_kohm | <= 30 kOhm | - | 16.23 (ss_cold) | pass |
-| ramp_supply_error | wakeup.ramp1m_err_mv | <= 0.5 mV | 0.2176 | 0.3296 (ff_hot) | pass |
-| vref_sigma_corners | vref.vref_mv | sigma <= 10 mV | - | 5.344 (ss_cold, sigma of 30 samples) | pass |
-| wound_start | wound.t_wound_us | <= 50 us | 30.1 | 39.18 (ss_cold) | pass |
-| wakeup_supply_dip | dip.t_dip_us | <= 50 us | 13.49 | 26.34 (ss_cold) | pass |
-| ladder_deviation | trim.ladder_dev_mv | <= 1.8 mV (stretch) | 0.0001 | 0.189 (ss_cold temp=27) | met (stretch) |
-| ladder_trim_cost | trim.ladder_cost_mv | <= 0.9 mV (stretch) | 0 | 0.2943 (ss_cold temp=27) | met (stretch) |
-| noise_0p1_10hz | noise.noise_pp_uv | <= 100 uVpp (stretch) | 495.9 | 495.9 (tt) | missed (stretch) |
+| tap_tree_resistance | blk_core.tree_kohm | <= 30 kOhm | - | 16.74 (ss_cold) | pass |
+| tap_step_metal | blk_core.r1_step_metal_pct | <= 4 % | 2.1 | 2.1 (tt) | pass |
+| ramp_supply_error | wakeup.ramp1m_err_mv | <= 0.5 mV | 0.2154 | 0.3278 (ff_hot) | pass |
+| vref_sigma_corners | vref.vref_mv | sigma <= 10 mV | - | 5.803 (ss_cold, sigma of 30 samples) | pass |
+| wound_start | wound.t_wound_us | <= 50 us | 26.54 | 39 (ss_cold) | pass |
+| wakeup_supply_dip | dip.t_dip_us | <= 50 us | 13.26 | 25.63 (ss_cold) | pass |
+| dip_overshoot | dip.dip_overshoot_mv | <= 50 mV | 17.74 | 380.2 (ss_cold) | fail, pending |
+| pd_pulse_overshoot | pdpulse.over_max_mv | <= 50 mV | 29.03 | 43.55 (ss_cold) | pass |
+| pd_pulse_settle | pdpulse.t_max_us | <= 50 us | 20.72 | 31.43 (ss_cold) | pass |
+| ladder_deviation | trim.ladder_dev_mv | <= 1.8 mV (stretch) | 0.0139 | 0.2353 (ss_cold temp=27) | met (stretch) |
+| ladder_trim_cost | trim.ladder_cost_mv | <= 0.9 mV (stretch) | 0 | 0.3838 (ss_cold temp=27) | met (stretch) |
+| tc_per_part | model.tc_part_ppm | <= 60 ppm/C | 59.7 | 67.22 (ss_cold) | fail, pending |
+| noise_0p1_10hz | noise.noise_pp_uv | <= 100 uVpp (stretch) | 492.8 | 492.8 (tt) | missed (stretch) |
 
 From `signoff run signoff/core.toml` (PASS) in the same run: the core drawn by layout/core.py, alone.
 
@@ -73,9 +78,9 @@ From `signoff run signoff/core.toml` (PASS) in the same run: the core drawn by l
 | LVS (Magic extraction, netgen) | pass |
 | C extraction | pass |
 | planted layout fault caught | pass |
-| core.area_um2 | 81223 um2 |
-| core.wiring_fF | 6178 fF |
-| tc_trimmed_extracted (tc.vref_box_ppm) | tt 21.78, worst 27.39 (ss_cold), limit 60 ppm/C, pass |
+| core.area_um2 | 91572 um2 |
+| core.wiring_fF | 9453 fF |
+| tc_trimmed_extracted (tc.vref_box_ppm) | tt 21.95, worst 27.54 (ss_cold), limit 60 ppm/C, pass |
 <!-- results: end -->
 
 Rows named in `signoff/pending` are not met yet or not built yet; the list gives each
@@ -105,9 +110,10 @@ then runs the model bench at the three corners and writes the section below
 (`python3 -m doc.mc`): the transistor samples of each per-part figure beside the model's
 draws.
 
-The last `make mc` did not finish (15 of its 30 tc samples at tt stopped at the runner's
-time limit on a shared machine, and its start samples were stopped): `python3 -m doc.mc`
-refuses a partial run, so the section below is empty, and design notes 74 holds what ran.
+No `make mc` has run to the end on the RC extraction, so `python3 -m doc.mc`, which refuses
+a partial run, has written nothing below. Design notes 74 holds the tc samples that ran (15
+at tt, 20 at ss_cold and at ff_hot, on f091c5f). Design notes 77 holds the start stage on
+ed13705: 38 of 40 samples started, and two at ss_cold could not be simulated.
 
 <!-- mc: begin (python3 -m doc.mc) -->
 <!-- mc: end -->
