@@ -766,6 +766,10 @@ Bench figures are `signoff sim signoff/micvref.toml BENCH --corner tt,ss_cold,ff
     the pieces of their nets (VREF__t12, r3_n1__t3), which the chain walk did not join. Fix:
     a piece counts as its net; `signoff sim signoff/micvref.toml noise --corner tt` then
     gives 492.8 uVpp (stretch row, 100; 495.9 on the capacitance-only extraction, note 55).
+    The CI run of ed13705, with that fix: green, 5146 s (spec 3758 s, faults 1276 s), the
+    noise row measured (492.8 uVpp); for its first 45 minutes it shared the machine with
+    `make mc`'s start stage at six runs. Longest runs: model 1525-1600 s, trim 1159-1400 s,
+    blk_core 1060-1281 s, wakeup 759-1005 s, pdpulse 517-536 s.
 77. **Two start samples at ss_cold could not be simulated.** `make mc` on ed13705 (its
     start stage, `signoff sim signoff/mc.toml start --corner ss_cold,ff_hot --samples 20`,
     sharing the machine with a CI run): ff_hot 20 of 20 started; at ss_cold samples 11 and
