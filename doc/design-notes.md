@@ -787,6 +787,12 @@ Bench figures are `signoff sim signoff/micvref.toml BENCH --corner tt,ss_cold,ff
     kept; open. Next: one op per deck, or the code 32 value from a dc step off code 0's
     point. The rest of that `make mc` (the tc samples and the model) was stopped to leave
     the machine to the CI run; `make mc` is to be run again alone.
+    The tc stage alone was begun again on 1acaab5 (`signoff sim signoff/mc.toml tc`, the
+    three corners at once, eight runs sharing the machine, about 8 minutes a sample) and
+    stopped at the session's end with tt samples 1-8, ss_cold 1-3 and ff_hot 1-4 done, each
+    with points_by_transient 0. Box TC, ppm/C: tt 31.0, 30.3, 45.2, 33.2, 25.9, 29.9, 31.7,
+    22.7; ss_cold 30.0, 41.4, 50.9; ff_hot 34.9, 28.2, 38.2, 28.2. None is above the model's
+    99th percentile of 74 (53.2, 60.4, 54.6). This is not a make mc run.
 
 ## The curvature branch (schematic only)
 
