@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from micvref import trim  # noqa: E402
-from doc.readme import commit_of, row_values  # noqa: E402
+from doc.readme import commit_of, row_values, rows_of_config  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
@@ -161,10 +161,14 @@ def characteristics(mv: Path, core: Path) -> list[str]:
     tc = printed(mv, "tc")
     lo, typ, hi = spread(tc, "vref_trimmed_27_mv")
     out.append(line("VREF, trimmed", "27 C, picked code, three corners", lo, typ, hi, "mV", f"{ext} (tc)"))
+    nominal = "-40 to 125 C, one trim at 27 C, nominal part (no mismatch)"
     lo, typ, hi = mmm(rows["tc_trimmed"])
-    out.append(line("Box TC, trimmed", "-40 to 125 C, one trim at 27 C", lo, typ, hi, "ppm/C", f"{ext} (tc)"))
+    out.append(line("Box TC, trimmed", nominal, lo, typ, hi, "ppm/C", f"{ext} (tc)"))
     lo, typ, hi = mmm(crow["tc_trimmed_extracted"])
-    out.append(line("Box TC, trimmed, core alone", "as above, signoff/core.toml", lo, typ, hi, "ppm/C", "extracted core (tc)"))
+    out.append(line("Box TC, trimmed, core alone", nominal, lo, typ, hi, "ppm/C", "extracted core (signoff/core.toml, tc)"))
+    lo, typ, hi = mmm(rows["tc_per_part"])
+    out.append(line("Box TC, trimmed, per part", "99.73rd percentile of the model's 10,000 draws, each trimmed at 27 C",
+                    None, typ, hi, "ppm/C", "model"))
     model = printed(mv, "model")
     lo, typ, hi = spread(model, "residual_3sigma_pct")
     out.append(line("Residual after one trim, 3-sigma", "-40 to 125 C, 10,000 draws", lo, typ, hi, "%", "model"))
@@ -216,6 +220,22 @@ def characteristics(mv: Path, core: Path) -> list[str]:
     area = report(core)["figures"]["core.area_um2"]
     out.append(line("Core area", "drawn core (layout/core.py)", None, round(area), None, "um2", "layout"))
     return out
+
+
+def per_part_status(values: list[tuple[str, float]], limit: float) -> str:
+    if not values:
+        raise DatasheetError("row tc_per_part has no value")
+    over = [w for w, v in values if v > limit]
+    if not over:
+        return f"within the specification's {limit:g} ppm/C at every corner"
+    return f"above the specification's {limit:g} ppm/C at {' and '.join(over)} (unmet)"
+
+
+def limit_of(name: str) -> float:
+    for row in rows_of_config():
+        if row["name"] == name and "max" in row:
+            return float(row["max"])
+    raise DatasheetError(f"no row {name} with a max in the configuration")
 
 
 def trim_example(mv: Path) -> list[str]:
@@ -274,7 +294,10 @@ def write(build: Path) -> Path:
         "",
         "The residual is the 99.73rd percentile of the largest |VREF(T) - 1.000 V| over -40 to "
         "125 C after one trim, over 10,000 draws of the error terms from sigmas that seeded "
-        "mismatch runs of the block benches gave (bench `model`).",
+        "mismatch runs of the block benches gave (bench `model`). Box TC, trimmed, per part is "
+        "the same draws' 99.73rd percentile of each part's box TC after its own trim, "
+        f"{per_part_status(row_values(mv)['tc_per_part'], limit_of('tc_per_part'))}; the two "
+        "rows above it are one part without mismatch.",
         "",
         "## Typical curves",
         "",

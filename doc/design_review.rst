@@ -315,8 +315,9 @@ The error and noise model
 Review of the signed-off design
 -------------------------------
 
-The review of 0bf82e3 (B1-B6) and of the plan beyond the specification (P1-P5). P1-P5 are
-for the curvature correction and the issue after it; nothing here answers them yet.
+The review of 0bf82e3 (B1-B6), of the datasheet of ed13705 (B7) and of the plan beyond the
+specification (P1-P5). P1-P5 are for the curvature correction and the issue after it;
+nothing here answers them yet.
 
 .. list-table::
    :header-rows: 1
@@ -393,6 +394,14 @@ for the curvature correction and the issue after it; nothing here answers them y
        says where the model's band comes from when it is not available.
      - ``.ci/run`` runs ``make sim`` before ``make test`` on a fresh clone; ``make trim
        VREF=0.9871`` on a fresh clone before ``make test`` (design notes 73).
+     - fixed
+   * - B7
+     - The datasheet's trimmed box TC rows read as every part's limit; they hold for a
+       part without mismatch.
+     - medium
+     - Their conditions name the nominal part; a per-part row from ``tc_per_part``
+       follows, with its status.
+     - ``tests/test_datasheet.py``
      - fixed
    * - P1
      - The curvature branch on NT multiplies OP2's offset into VREF (0.81 to about 3.8).

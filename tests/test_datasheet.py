@@ -29,3 +29,12 @@ def test_min_typ_max_of_a_row():
     assert datasheet.mmm([("ss_cold", 27.2), ("tt", 21.8), ("ff_hot", 22.7)]) == (21.8, 21.8, 27.2)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.mmm([])
+
+
+def test_per_part_status_names_the_corners_over_the_limit():
+    got = datasheet.per_part_status([("tt", 59.7), ("ss_cold", 67.2), ("ff_hot", 60.6)], 60)
+    assert got == "above the specification's 60 ppm/C at ss_cold and ff_hot (unmet)"
+    assert datasheet.per_part_status([("tt", 41.0)], 60) == "within the specification's 60 ppm/C at every corner"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.per_part_status([], 60)
+    assert datasheet.limit_of("tc_per_part") == 60
