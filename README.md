@@ -29,7 +29,7 @@ resistance as well as its capacitance.
 ## Results
 
 <!-- results: begin (python3 -m doc.readme) -->
-From `signoff run signoff/micvref.toml` (OPEN), run on 2026-12-26 at commit ed13705; the values are the run's spec/values.csv. tt is the typical corner (its worst temperature where the row names several); the worst value is over every corner and temperature the row names (for the sigma row: the statistic over 100 mismatch samples).
+From `signoff run signoff/micvref.toml` (OPEN), run on 2026-12-27 at commit d0c6d4e; the values are the run's spec/values.csv. tt is the typical corner (its worst temperature where the row names several); the worst value is over every corner and temperature the row names (for the sigma row: the statistic over 100 mismatch samples).
 
 | Row | Figure | Limit | tt | Worst (where) | Status |
 |---|---|---|---|---|---|
@@ -41,7 +41,7 @@ From `signoff run signoff/micvref.toml` (OPEN), run on 2026-12-26 at commit ed13
 | trim_range_low | trim.vref_lo_mv | <= 955 mV | 943.8 | 944.4 (ss_cold temp=27) | pass |
 | trim_range_high | trim.vref_hi_mv | >= 1045 mV | 1055 | 1054 (ff_hot temp=27) | pass |
 | wakeup_pd_release | wakeup.t_pd_us | <= 50 us | 25.43 | 34.93 (ss_cold) | pass |
-| wakeup_ramp_1us | wakeup.t_ramp1u_us | <= 50 us | 25.41 | 34.91 (ss_cold) | pass |
+| wakeup_ramp_1us | wakeup.t_ramp1u_us | <= 50 us | 25.41 | 34.92 (ss_cold) | pass |
 | wakeup_ramp_1ms | wakeup.t_ramp1m_us | <= 50 us | 0 | 0 (tt) | pass |
 | idd_active | idd.iq_ua | <= 50 uA | 29.47 | 29.47 (tt) | pass |
 | ipd | pd.ipd_na | <= 500 nA | - | 12.1 (ff_hot) | pass |
@@ -49,7 +49,7 @@ From `signoff run signoff/micvref.toml` (OPEN), run on 2026-12-26 at commit ed13
 | pm_ntat_loop | loop.pm_op2_deg | >= 45 deg | 58.62 (tt temp=125) | 55.25 (ff_hot temp=125) | pass |
 | starter | start.started | >= 1 | 1 (tt temp=-40) | 1 (tt temp=-40) | pass |
 | model_agreement | model.agree_mv | <= 3 mV | 0.2784 | 0.368 (ff_hot) | pass |
-| psrr_dc | psrr.dc_db | >= 50 dB (stretch) | 109.9 | 64.82 (ff_hot) | met (stretch) |
+| psrr_dc | psrr.dc_db | >= 50 dB (stretch) | 109.9 | 64.83 (ff_hot) | met (stretch) |
 | iref_drift | tc.iref_drift_ppm | <= 300 ppm/C (stretch) | 86.52 | 125.7 (ss_cold) | met (stretch) |
 | vref_typical | vref.vref_mv | >= 990 mV, <= 1010 mV | 1000 | 1000 (tt) | pass |
 | iref_typical | vref.iref_ua | >= 4.5 uA, <= 5.5 uA | 5.058 | 5.058 (tt) | pass |
@@ -63,7 +63,7 @@ From `signoff run signoff/micvref.toml` (OPEN), run on 2026-12-26 at commit ed13
 | wound_start | wound.t_wound_us | <= 50 us | 26.54 | 39 (ss_cold) | pass |
 | wakeup_supply_dip | dip.t_dip_us | <= 50 us | 13.26 | 25.63 (ss_cold) | pass |
 | dip_overshoot | dip.dip_overshoot_mv | <= 50 mV | 17.74 | 380.2 (ss_cold) | fail, pending |
-| pd_pulse_overshoot | pdpulse.over_max_mv | <= 50 mV | 29.03 | 43.55 (ss_cold) | pass |
+| pd_pulse_overshoot | pdpulse.over_max_mv | <= 50 mV | 29.04 | 43.55 (ss_cold) | pass |
 | pd_pulse_settle | pdpulse.t_max_us | <= 50 us | 20.72 | 31.43 (ss_cold) | pass |
 | ladder_deviation | trim.ladder_dev_mv | <= 1.8 mV (stretch) | 0.0139 | 0.2353 (ss_cold temp=27) | met (stretch) |
 | ladder_trim_cost | trim.ladder_cost_mv | <= 0.9 mV (stretch) | 0 | 0.3838 (ss_cold temp=27) | met (stretch) |
